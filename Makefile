@@ -1,0 +1,63 @@
+# ovalo-burst build and check targets
+
+RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
+
+.PHONY: all check test signoff main tables stimuli probes cosim logic trim-cover
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: stimuli probes cosim
+
+# what CI runs; the tests first, so that a stale generated file in benches/ fails them
+check: test cosim logic signoff
+
+test:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# the main job: the quiet burst after a loud one, at tt
+main: cosim
+	signoff sim signoff/burst_la.toml burst_duty --corner tt --out build/main
+	python3 -m burstla.plot build/main/spec/burst_duty/tt/burst_duty.raw build/burst_duty_tt.png "burst_duty at tt, schematic"
+
+# generated inputs of the benches, committed; tests/test_stimuli.py checks that they are current
+stimuli:
+	python3 -m burstla.stimuli benches/stim
+
+probes:
+	python3 -m burstla.netlist spice/burst_la.spice benches/probes
+
+# sizing tables, committed; about two minutes
+tables:
+	python3 sizing/npn_table.py sizing/tables/npn13g2.csv
+	python3 sizing/mos_table.py sizing/tables/sg13_hv.csv
+
+# vlnggen names its library after the first .v file, so the wrapper is copied under that name
+cosim: build/cosim/sar_trim_cosim.so
+
+build/cosim/sar_trim_cosim.so: $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cp rtl/sar_trim.sv build/cosim/sar_trim.sv
+	cp rtl/sar_trim_cosim.sv build/cosim/sar_trim_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module sar_trim_cosim sar_trim_cosim.v sar_trim.sv > vlnggen.log 2>&1
+	test -f $@ || (tail -20 build/cosim/vlnggen.log; exit 1)
+
+logic: rtl/sar_trim.sv rtl/tb_sar_trim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_sar_trim.vvp rtl/sar_trim.sv rtl/tb_sar_trim.sv
+	vvp -n build/logic/tb_sar_trim.vvp | tee build/logic/tb_sar_trim.log
+	grep -q '^failures = 0$$' build/logic/tb_sar_trim.log
+	grep -q '^unknown_outputs = 0$$' build/logic/tb_sar_trim.log
+
+# The search must end on the code nearest the chain's null, as a DC sweep of all 32 codes with
+# thalf high finds it, on three mismatch samples at tt and slow_cold. A sample beyond the DAC
+# range still counts, on code 0 or 31, although its null cannot be measured, so the exit status
+# of signoff sim is ignored and the six logs are read instead.
+trim-cover: cosim
+	-BURSTLA_TRIM_SWEEP=1 signoff sim signoff/burst_la.toml trim --corner tt,slow_cold --samples 3 -j 2 --out build/trim_cover
+	grep -H "^code =\|sweep_best_code\|offset_mv" build/trim_cover/spec/trim/*/command.log
+	test "$$(grep -l '^sweep_match = 1$$' build/trim_cover/spec/trim/*/command.log | wc -l)" -eq 6

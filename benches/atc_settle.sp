@@ -1,0 +1,65 @@
+atc_settle: threshold acquisition of atc_core after a burst at the other amplitude extreme
+.include ../spice/atc_core.spice
+.include ../spice/lvl_shift.spice
+.include ../spice/sub_net.spice
+.include ../spice/ch_stage.spice
+
+.param vpp=0.01
+.param vfirst={vpp < 0.1 ? 0.6 : 0.01}
+
+* supplies, one per block for its current
+Vcc vcc 0 {vdd}
+Vatc vcc_atc 0 {vdd}
+Vls vcc_ls 0 {vdd}
+Iatc vcc ib_atc 50u
+Ils vcc ib_ls 50u
+
+.include stim/atc_settle.inc
+
+* TIA model, 50 ohm per side
+Btp tp 0 V = {vdd} - 0.6 + 0.5 * (vfirst * v(stim_first) + vpp * v(stim_second))
+Btn tn 0 V = {vdd} - 0.6 - 0.5 * (vfirst * v(stim_first) + vpp * v(stim_second))
+Rtp tp inp 50
+Rtn tn inn 50
+Brst rst 0 V = {vdd} * v(stim_reset)
+
+xatc inp inn rst pkp pkn ib_atc vcc_atc 0 atc_core
+xls inp inn lsp lsn ib_ls vcc_ls 0 lvl_shift
+xsub lsp lsn pkp pkn lap lan 0 sub_net
+* limiter input
+Ich vcc ib_ch 50u
+xch lap lan chp chn ib_ch vcc 0 ch_stage
+
+.save v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn)
+.save v(xatc.xpkp.hold) v(xatc.xpkn.hold) v(xatc.vgc) v(xatc.vrst)
+.save v(xatc.xpkp.col) v(xatc.xpkn.col) v(xatc.xpkp.clamp) v(xatc.xpkn.clamp) v(xls.clp) v(xls.cln) v(xls.colp) v(xls.coln) v(xls.ep) v(xls.en)
+.save @n.xatc.xpkp.xmro.nsg13_lv_pmos[ids] @n.xatc.xpkp.xmlim.nsg13_hv_pmos[ids] @n.xatc.xpkn.xmlim.nsg13_hv_pmos[ids]
+.save i(vatc) i(vls)
+
+* A 5 ps step stopped with "timestep too small" at PWL corners at fast_hot and
+* slow_cold, so we use 2 ps.
+.tran 2p 109n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let hold_p = v(xatc.xpkp.hold)
+let hold_n = v(xatc.xpkn.hold)
+let pk_ma = 1e3 * @n.xatc.xpkp.xmro.nsg13_lv_pmos[ids]
+let lim_p_ma = 1e3 * @n.xatc.xpkp.xmlim.nsg13_hv_pmos[ids]
+let lim_n_ma = 1e3 * @n.xatc.xpkn.xmlim.nsg13_hv_pmos[ids]
+let vce_ch_p = v(xatc.xpkp.col) - v(xatc.xpkp.hold)
+let vce_ch_n = v(xatc.xpkn.col) - v(xatc.xpkn.hold)
+let vce_ls_p = v(xls.colp) - v(xls.ep)
+let vce_ls_n = v(xls.coln) - v(xls.en)
+let vsd_ro_p = v(pkp) - v(xatc.xpkp.clamp)
+let vsd_ro_n = v(pkn) - v(xatc.xpkn.clamp)
+let vsd_ls_p = v(lsp) - v(xls.clp)
+let vsd_ls_n = v(lsn) - v(xls.cln)
+let icc_atc = -1e3 * i(vatc)
+let icc_ls = -1e3 * i(vls)
+wrdata atc_settle.dat v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn) hold_p hold_n pk_ma lim_p_ma lim_n_ma v(xatc.vgc) v(xatc.vrst) vce_ch_p vce_ch_n vce_ls_p vce_ls_n icc_atc icc_ls vsd_ro_p vsd_ro_n vsd_ls_p vsd_ls_n
+.endc
+.end

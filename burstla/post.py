@@ -1,0 +1,90 @@
+"""Figures of the whole-circuit benches, read from the raw file that each deck writes into its run folder."""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, stimuli
+from .wave import WaveError, read_raw
+
+PROBES = Path(__file__).resolve().parent.parent / "benches" / "probes" / "npn_vce.csv"
+QUIET_FIRST = 15  # the 16th bit of the quiet burst's preamble
+PRBS_FIRST = 32  # the PRBS7 after a 32-bit preamble
+
+
+def output(waves):
+    if "outp" not in waves or "outn" not in waves:
+        raise WaveError("the raw file holds no outp and outn")
+    return waves["outp"] - waves["outn"]
+
+
+def second_start(name):
+    return next(one.second_start for one in stimuli.sequences() if one.name == name)
+
+
+def vce_table(waves, probes=PROBES):
+    """(instance, largest Vce) of every npn13G2, largest first."""
+    rows = [row for row in csv.reader(line for line in Path(probes).read_text().split("\n") if line and line[0] != "#")][1:]
+    if not rows:
+        raise WaveError(f"{probes}: no npn13G2 listed")
+    found = []
+    for instance, collector, emitter in rows:
+        missing = [node for node in (collector, emitter) if node != "0" and node not in waves]
+        if missing:
+            raise WaveError(f"the raw file lacks {missing[0]}, a node of {instance}; rebuild benches/probes")
+        low = 0 if emitter == "0" else waves[emitter]
+        found.append((instance, float(np.max((0 if collector == "0" else waves[collector]) - low))))
+    return sorted(found, key=lambda pair: -pair[1])
+
+
+def burst_duty(folder):
+    time, waves = read_raw(Path(folder) / "burst_duty.raw")
+    out, bits, start = output(waves), stimuli.sent_bits("burst_duty"), second_start("burst_duty")
+    try:
+        errors, delay = measure.bit_errors(time, out, bits, start, QUIET_FIRST)
+        duties = measure.duty_cycles(time, out, bits, start, QUIET_FIRST)
+        print(f"latency_ps = {delay * 1e12:.1f}")
+        print(f"bit_errors = {errors}")
+        for duty in duties:
+            print(f"duty_pct = {duty:.3f}")
+    except WaveError as error:
+        print(f"quiet burst not received: {error}")
+        print("bit_errors = nan\nduty_pct = nan")
+    table = vce_table(waves)
+    print("largest Vce of each npn13G2 (V)")
+    for instance, vce in table:
+        print(f"  {instance:<40s} {vce:.3f}")
+    print(f"vce_max_v = {table[0][1]:.4f}")
+
+
+def prbs(folder):
+    time, waves = read_raw(Path(folder) / "prbs.raw")
+    out, bits, start = output(waves), stimuli.sent_bits("prbs"), second_start("prbs")
+    supply = next((name for name in ("i(vvcc)", "vvcc#branch") if name in waves), None)
+    if not supply:
+        raise WaveError("the raw file holds no supply current i(vvcc)")
+    window = (time > start) & (time < start + len(bits) * stimuli.BIT)
+    print(f"icc_ma = {-1e3 * np.mean(waves[supply][window]):.3f}")
+    try:
+        errors, delay = measure.bit_errors(time, out, bits, start, PRBS_FIRST)
+        high, low = measure.levels(time, out, bits, start, PRBS_FIRST)
+        rise, fall = measure.edge_times(time, out, bits, start, PRBS_FIRST)
+    except WaveError as error:
+        print(f"burst not received: {error}")
+        print("errors = nan\nvppd_mv = nan\nrise_ps = nan\nfall_ps = nan")
+        return
+    print(f"latency_ps = {delay * 1e12:.1f}")
+    print(f"errors = {errors}")
+    print(f"vppd_mv = {1e3 * (high - low):.2f}")
+    print(f"rise_ps = {rise * 1e12:.2f}")
+    print(f"fall_ps = {fall * 1e12:.2f}")
+
+
+if __name__ == "__main__":
+    benches = {"burst_duty": burst_duty, "prbs": prbs}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: python3 -m burstla.post {'|'.join(benches)}")
+    benches[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))

@@ -1,0 +1,75 @@
+Design notes
+============
+
+Each note records a design failure that was met while the first cut was built, its cause and the fix.
+Figures are from schematic simulations at the corner named.
+
+Limiter
+-------
+
+Self-heating read as peaking
+   The npn13G2 model's self-heating lowers a stage's gain below about 30 MHz by 1.1 to 1.3 dB with
+   Nx = 1 or 2 devices. Peaking is taken against the 1 MHz gain, so it read over 1 dB with no real
+   peaking at all. The input pair was made Nx = 6 and the feedback pair Nx = 4, which brings the step to
+   0.5 to 0.7 dB. The real peaking above 100 MHz is about 0.1 dB.
+
+First Cherry-Hooper stage saturated in limiting
+   With 840 and 480 ohm loads the feedback pair saturated and the whole input-pair current fell across
+   one load, so the inner node swung 0.9 V and the next stage reached Vbc = 0.88 V. Both load pairs are
+   now 235 ohm for a 0.35 V swing, with the levels set by shared common-mode resistors.
+
+pol_sense pair saturated
+   A PMOS diode load puts the pair's collector up to 1.1 V below vcc while the CML high level is about
+   vcc - 0.27 V. A 0.45 V rppd level shift, bypassed by a small cap_cmim, now sits in front of the pair.
+
+pol_sense too slow
+   With a fully switched pair the off-side PMOS mirror cut off and recovered on its own gate charge, which
+   took 1.3 to 1.7 ns. 3 kohm of emitter degeneration keeps both mirrors conducting.
+
+Resistor pull-up to vdd_dig failed at slow_cold
+   The compare node only fell to 0.26 V, and the sg13_hv inverter's PMOS at |Vgs| = 0.82 V passes about
+   0.5 uA/um, so pol took 5 ns. The compare node is now a push-pull mirror output that swings rail to
+   rail, and the inverter on vdd_dig has its threshold set near vdd_dig/2.
+
+A control vector named gt
+   ngspice reads ``gt`` in a ``.control`` expression as the greater-than operator, so ``wrdata`` gave a
+   syntax error. The vector was renamed.
+
+Front end
+---------
+
+sg13_hv readouts had no headroom
+   An sg13_hv PMOS needs 0.69 to 0.92 V of |Vgs| at 0.7 to 0.8 mA, even at W = 400 um, which is more
+   than the charging follower's Vbe at 1 uA (0.57 to 0.76 V). pkp then sat 0.11 to 0.15 V below vcc at
+   600 mVpp, below the 0.3 V that its current source needs. The readout and level-shift followers are
+   sg13_lv PMOS with the body on the source, and a clamp in each drain (an sg13_hv NMOS diode in pk_det,
+   an npn diode and 95 ohm in lvl_shift) keeps every terminal pair under 1.2 V.
+
+npn pair in amp_det had no tail headroom
+   An npn pair against the set voltage sits two Vbe below the input common mode, which leaves under
+   0.1 V for its tail at slow_cold. The pair is sg13_hv PMOS.
+
+amp_det steered the wrong way
+   The knee resistor on the replica side put the set voltage below the dark average, so the charging
+   limit was 0.61 mA for a quiet burst and 0.74 mA for a loud one. The resistor moved to the detector
+   side.
+
+amp_det range too small
+   The first PMOS pair (20/1 um) ran in strong inversion and moved the limit only from 0.51 to 0.65 mA.
+   It is now 100/0.5 um with a 100 uA tail, a 20 uA floor and a 3 kohm knee.
+
+lvl_shift follower Vce of 1.53 V
+   The sg13_lv PMOS gate load starved the npn follower on falling edges, so its collector went to vcc.
+   A 0.5 pF cap_cmim on each collector, under the 1.3 kohm collector resistor, holds Vce.
+
+sg13_lv Vsd of 1.245 V in lvl_shift at fast_hot
+   The npn clamp dropped too little. 95 ohm in series with the clamp lifts it by 75 mV.
+
+Readout starved at fast_hot
+   The least readout current was 0.33 mA at a 0.7 mA bias, because sub_net draws current from it at
+   600 mVpp. The readout and level-shift followers now run at 0.8 mA.
+
+atc_settle stopped on a ch_stage load
+   An early copy of ch_stage as the lap/lan load stopped with "timestep too small" at the first edge after
+   a long run of the 600 mVpp burst. With the final ch_stage (load pairs that no longer saturate) the
+   bench runs clean at every corner with the real stage as the load.

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the
+plan, and a second set of cases came later from a reading of the plan. Every case below was shown by hand
+calculation on the SG13G2 device cards or by the shortest simulation that exposes it. The plan carries each
+fix, and no limit was eased. The last column names the test or run that covers the case today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - pol_sense built as an npn pair with an inverter on vdd_dig never sees a low, because the pair's
+       collector cannot fall below its emitter (1.2 to 1.7 V). The search then ends on code 0 or 31.
+     - serious
+     - The pair's currents are folded through sg13_hv mirrors to a node that swings rail to rail, and an
+       sg13_hv inverter on vdd_dig gives pol.
+     - Row ``pol_decision`` (bench pol_step, every corner) and ``make trim-sweep``, which compares the
+       searched code with the best of all 32 codes.
+   * - R2
+     - With thalf adding half an LSB, a search that keeps a bit while pol keeps its sign ends up to
+       2.25 mV off. Five steered bits alone also give only odd multiples of LSB/2, so no code is zero.
+     - serious
+     - thalf takes half an LSB off during the search, and a fixed half unit makes code 10000 exactly zero.
+     - ``make logic`` (offsets of +/-24 mV in 0.1 mV steps, residual at most LSB/2) and row ``dac_zero``
+       (bench dac_levels).
+   * - R3
+     - Reading the trim residual as output offset over gain fails good trims, because the chain limits at
+       about 1 mV referred to the input.
+     - serious
+     - The residual is measured by a null: a 2 mV, 625 MHz sine through the TIA model, and
+       x = a sin(pi (D - 1/2)) from the output duty cycle D.
+     - tests/test_null.py (tanh chain with +/-0.3 and +/-0.9 mV, and a one-code step).
+   * - R4
+     - 1 uA npn sinks under the p hold and npn follower sinks see Vce up to 1.77 V at 2.625 V.
+     - serious
+     - Every sink under a node that can rise above 1.3 V is an sg13_hv NMOS.
+     - Row ``npn_vce`` at every corner with VCC at 2.625 V; burst_duty prints each npn13G2's largest Vce.
+   * - R5
+     - Input followers in cml_drv put the off side of the output pair at 1.5 to 1.8 V Vce at slow_cold.
+     - serious
+     - The driver pair is driven straight from the second Cherry-Hooper stage.
+     - Row ``npn_vce`` and the per-instance printout.
+   * - R6
+     - The threshold was read at the readout outputs, which sub_net loads, and with rst ending 1.6 ns
+       early the holds waste half their climb in the dark.
+     - serious
+     - The threshold is read from the labelled hold nets and from lap/lan, and rst ends 0.8 ns before the
+       first bit.
+     - atc_settle prints the error at 4 and 8 ns from lap/lan (row ``atc_residual``) and from the holds.
+   * - R7
+     - With tails that follow a constant ibias, gm falls as 1/T, and the chain gives only 44.5 dB at
+       fast_hot.
+     - moderate
+     - Each Cherry-Hooper stage is sized at fast_hot and checked for peaking at slow_cold.
+     - Rows ``limiter_gain`` and ``limiter_peaking`` (bench la_ac, every corner).
+   * - R8
+     - In .noise the holds track the input below 6 MHz, so referring all output noise through the
+       low-frequency gain reads 0.56 mVrms.
+     - moderate
+     - The figure is the output noise from 1 MHz to 1 GHz over the 625 MHz gain.
+     - Bench noise, which also checks one rppd against 4kTR.
+   * - R9
+     - sub_net draws up to 0.4 mA from a readout at 600 mVpp, which starves a 0.4 mA source follower.
+     - moderate
+     - The readout and level-shift followers run at 0.7 to 0.8 mA.
+     - Row ``readout_current`` (atc_settle's pk_least_ma, every corner and amplitude).
+   * - R10
+     - About 45 whole-circuit transients run in CI, so each must take at most about 4 CPU-minutes.
+     - moderate
+     - A run-time budget, recorded in the README.
+     - The README's table of run times.
+   * - C1
+     - Each trim bit is decided on one pol sample. With 0.32 mVrms of input noise, an offset 0.35 mV from
+       a decision point flips a bit in about one search of seven, and the part leaves the tester outside
+       the 1 mV limit.
+     - serious
+     - sar_trim decides each bit by a majority of a vote count set at its input (1 in the noiseless
+       transistor run, 63 on the tester).
+     - ``make logic`` runs the sweep again with 0.32 mVrms of seeded noise and 63 votes.
+   * - C2
+     - A 10% mismatch of the two hold biases gives 2.5 mV in the dark, which the trim cancels, but only
+       about a quarter of it exists at bit 16 of a burst, so the trim is then about 1.9 mV wrong.
+     - serious
+     - The hold-bias sinks are long and at high overdrive, sized for about 1% sigma.
+     - Not yet covered: a burst_duty run with mismatch and the searched code stands in signoff/pending.
+   * - C3
+     - The threshold was read before the readouts, so a readout whose current source collapses at
+       600 mVpp would move the real threshold unseen.
+     - serious
+     - thr_err_pct is taken from v(lap) - v(lan), and the readouts sit at least 0.35 V below vcc.
+     - Row ``atc_residual`` and ``readout_current``.

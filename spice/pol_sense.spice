@@ -1,0 +1,38 @@
+* output polarity comparator, 1.2 V CMOS out
+.subckt pol_sense ip in pol ib vcc vdd_dig vee
+
+* bias
+XM0 ib ib vee vee sg13_hv_nmos w=10u l=1u ng=2        $ hv_table: Vgs 0.96 V at 5 uA/um, l=1u
+XM1 tail ib vee vee sg13_hv_nmos w=20u l=1u ng=4      $ 100 uA (x2), sits at 0.46 V or more
+XM2 bp ib vee vee sg13_hv_nmos w=5u l=1u ng=1         $ 25 uA
+XM3 bn ib vee vee sg13_hv_nmos w=5u l=1u ng=1
+
+* level shift
+* The bases sit 0.45 V below the outputs, so the collectors can sit a PMOS Vgs
+* under vcc with Vbc at most 0.44 V at slow_cold.
+XR1 ip bp vee rppd w=0.5u l=35u                       $ 18 kohm, 0.45 V at 25 uA
+XR2 in bn vee rppd w=0.5u l=35u
+XC1 ip bp cap_cmim w=7u l=7u                          $ 74 fF, the smallest, passes the edges
+XC2 in bn cap_cmim w=7u l=7u
+
+* input pair
+* The emitter resistors keep the pair from switching fully, so no mirror ever
+* turns off and waits on its own gate charge.
+XQ1 cp bp ep vee npn13G2 Nx=1                         $ 15 to 85 uA over the output swing
+XQ2 cn bn en vee npn13G2 Nx=1
+XR3 ep tail vee rppd w=0.5u l=5.5u                    $ 3 kohm
+XR4 en tail vee rppd w=0.5u l=5.5u
+XM4 cp cp vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2      $ hv_table: |Vgs| 0.85 to 1.1 V at 5 uA/um
+XM5 cn cn vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2
+
+* fold to ground and compare
+* x swings from vee to near vcc, which the thick-oxide inverter gate takes.
+XM6 fp cp vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2
+XM7 fp fp vee vee sg13_hv_nmos w=4u l=0.5u ng=1       $ small, for little capacitance at x
+XM8 x fp vee vee sg13_hv_nmos w=4u l=0.5u ng=1
+XM9 x cn vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2
+
+* inverter on vdd_dig
+XM10 pol x vdd_dig vdd_dig sg13_hv_pmos w=8u l=0.45u ng=2  $ hv_table: 4 uA/um at |Vgs| 1.08 V, slow_cold
+XM11 pol x vee vee sg13_hv_nmos w=0.5u l=1u ng=1      $ weak, puts the threshold near vdd_dig / 2
+.ends pol_sense

@@ -1,0 +1,122 @@
+"""Known-answer tests of the output measurements."""
+
+import numpy as np
+import pytest
+
+from burstla import measure, post, stimuli
+from burstla.wave import WaveError, read_raw
+
+START = 10e-9
+STEP = 1e-12
+
+
+def drawn(bits, delay=0.0, threshold=0.5, rise=stimuli.EDGE, fall=None, high=0.3, low=-0.3):
+    """A limiter's output for sent bits: the input's trapezoid, delayed, sliced at a share of its swing."""
+    fall = rise if fall is None else fall
+    time = np.arange(0, START + (len(bits) + 3) * stimuli.BIT, STEP)
+    level = np.zeros_like(time)
+    for index, value in enumerate(bits):
+        at = START + index * stimuli.BIT + delay
+        before = bits[index - 1] if index else 0
+        if value == before:
+            level[time >= at] = value
+            continue
+        ramp = rise if value else fall
+        share = np.clip((time - at) / ramp, 0, 1)
+        level = np.where(time >= at, before + (value - before) * share, level)
+    out = np.where(level > threshold, high, low) if threshold is not None else low + (high - low) * level
+    return time, out
+
+
+def test_prbs7_is_maximal():
+    bits = stimuli.prbs7()
+    assert sum(bits) == 64 and len(bits) == 127
+    assert stimuli.prbs7(254)[127:] == bits
+
+
+def test_latency_recovered():
+    bits = stimuli.preamble(8) + stimuli.prbs7(40)
+    time, out = drawn(bits, delay=250e-12)
+    assert measure.latency(time, out, bits, START) == pytest.approx(250e-12, abs=3e-12)
+
+
+def test_bit_errors_counted():
+    bits = stimuli.preamble(32) + stimuli.prbs7()
+    time, out = drawn(bits, delay=300e-12)
+    assert measure.bit_errors(time, out, bits, START, 32)[0] == 0
+    wrong = list(bits)
+    wrong[60] ^= 1
+    assert measure.bit_errors(time, out, wrong, START, 32)[0] == 1
+
+
+def test_inverted_output_makes_errors():
+    bits = stimuli.preamble(32) + stimuli.prbs7()
+    time, out = drawn(bits, delay=300e-12)
+    assert measure.bit_errors(time, -out, bits, START, 32)[0] > 40
+
+
+@pytest.mark.parametrize("share, duty", [(0.25, 55.859), (0.75, 44.141), (0.5, 50.0)])
+def test_duty_from_a_shifted_threshold(share, duty):
+    # High time is one bit plus the ramp times (1 - 2 share) on a linear ramp.
+    bits = stimuli.preamble(64)
+    time, out = drawn(bits, delay=200e-12, threshold=share)
+    found = measure.duty_cycles(time, out, bits, START, 15)
+    assert len(found) >= 23
+    assert np.allclose(found, duty, atol=0.1)
+
+
+def test_duty_misses_a_lost_edge():
+    bits = stimuli.preamble(64)
+    time, out = drawn(bits, delay=200e-12)
+    late = time > START + 40 * stimuli.BIT
+    out[late] = 0.3
+    with pytest.raises(WaveError):
+        measure.duty_cycles(time, out, bits, START, 15)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 150e-12), (150e-12, 100e-12)])
+def test_edges_20_80(rise, fall):
+    bits = stimuli.preamble(8) + stimuli.prbs7(60)
+    time, out = drawn(bits, delay=200e-12, threshold=None, rise=rise, fall=fall)
+    found = measure.edge_times(time, out, bits, START, 8)
+    assert found == pytest.approx((0.6 * rise, 0.6 * fall), rel=0.03)
+
+
+def test_levels():
+    bits = stimuli.preamble(8) + stimuli.prbs7(60)
+    time, out = drawn(bits, delay=200e-12, high=0.28, low=-0.21)
+    assert measure.levels(time, out, bits, START, 8) == pytest.approx((0.28, -0.21), abs=1e-6)
+
+
+def test_a_flat_output_is_not_received():
+    bits = stimuli.preamble(64)
+    time = np.arange(0, 80e-9, STEP)
+    with pytest.raises(WaveError):
+        measure.bit_errors(time, np.full_like(time, 0.2), bits, START, 15)
+
+
+@pytest.mark.parametrize("order", [(1.31, 1.12), (1.12, 1.31)])
+def test_vce_table_puts_the_largest_first(tmp_path, order):
+    probes = tmp_path / "npn.csv"
+    probes.write_text("# probes\ninstance,collector,emitter\nxdut.xa.xq1,xdut.c1,xdut.e1\nxdut.xb.xq2,vcc,xdut.e2\n")
+    waves = {"xdut.c1": np.array([2.0, 2.4]), "xdut.e1": np.array([1.0, 2.4 - order[0]]),
+             "vcc": np.array([2.5, 2.5]), "xdut.e2": np.array([2.5 - order[1], 1.5])}
+    table = post.vce_table(waves, probes)
+    assert table[0][1] == pytest.approx(max(order))
+    assert table[0][0] == ("xdut.xa.xq1" if order[0] > order[1] else "xdut.xb.xq2")
+
+
+def test_vce_table_needs_every_node(tmp_path):
+    probes = tmp_path / "npn.csv"
+    probes.write_text("instance,collector,emitter\nxdut.xq1,xdut.c1,xdut.e1\n")
+    with pytest.raises(WaveError):
+        post.vce_table({"xdut.c1": np.ones(3)}, probes)
+
+
+def test_raw_file_missing_or_garbled(tmp_path):
+    with pytest.raises(WaveError):
+        read_raw(tmp_path / "none.raw")
+    garbled = tmp_path / "bad.raw"
+    garbled.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 40)
+    with pytest.raises(WaveError):
+        read_raw(garbled)

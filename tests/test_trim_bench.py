@@ -1,0 +1,79 @@
+"""Tests of the trim bench's deck and readers, without a simulation."""
+
+import math
+
+import numpy as np
+import pytest
+
+from burstla import trim_bench
+
+
+def test_timing_leaves_room_for_the_search_and_ten_periods():
+    done, sine, window, stop = trim_bench.timing()
+    assert done == pytest.approx(50e-9 + 5 * 3 * 20e-9)
+    assert done < sine < window < stop
+    assert stop - window >= 10 / 625e6
+
+
+def test_deck_includes_header_then_netlist_and_no_cell_files():
+    deck = trim_bench.deck("HEADER.spice", "CELLS.spice", 1.2)
+    lines = deck.split("\n")
+    assert lines.index(".include HEADER.spice") < lines.index(".include CELLS.spice")
+    assert sum(line.startswith(".include") for line in lines) == 2
+    assert ".subckt burst_la" in deck and ".ends burst_la" in deck
+    assert "sin(0 0.002 625000000.0" in deck
+    assert "t_rise=100p t_fall=100p" in deck and "rise_delay=100p" in deck
+    assert "in_low=0.6 in_high=0.6" in deck
+    assert "sweep" not in deck
+
+
+def test_sweep_deck_sets_all_codes_with_thalf():
+    deck = trim_bench.deck("h", "n", 1.08, sweep=True)
+    assert deck.count("\nop\n") == 32
+    assert "alter vsweep_t4 dc=1.08" in deck
+    assert "alter vsweep_thalf dc=1.08" in deck
+
+
+@pytest.mark.parametrize("null, best", [(13.3, 13), (13.7, 14), (-2.0, 0), (40.0, 31)])
+def test_sweep_best_rounds_to_the_nearest_code(null, best):
+    outputs = {code: 0.3 * math.tanh(code - 0.5 - null) for code in range(32)}
+    assert trim_bench.sweep_best(outputs) == best
+
+
+def write_levels(path, bits, thalf, done):
+    time = np.linspace(0, 1e-9, 5)
+    names = ["v(t4)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "v(thalf)", "v(done)"]
+    levels = [*bits, thalf, done]
+    rows = "\n".join(" ".join(f"{value:.4g}" for value in [t, *[1.2 * level for level in levels]]) for t in time)
+    path.write_text("time " + " ".join(names) + "\n" + rows + "\n")
+
+
+def test_read_code_msb_first(tmp_path):
+    path = tmp_path / "trim.txt"
+    write_levels(path, [1, 0, 0, 1, 1], 0, 1)
+    assert trim_bench.read_code(path, 1.2) == (19, False, True)
+    write_levels(path, [0, 1, 1, 0, 0], 1, 0)
+    assert trim_bench.read_code(path, 1.2) == (12, True, False)
+
+
+def test_read_code_without_code_columns_fails(tmp_path):
+    path = tmp_path / "trim.txt"
+    path.write_text("time v(outp)\n0 1\n1e-9 1\n")
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.read_code(path, 1.2)
+
+
+def test_read_sweep():
+    log = "\n".join(f"sweep {code} {1.9 + code * 1e-3} 1.9" for code in range(32))
+    outputs = trim_bench.read_sweep(log)
+    assert outputs[0] == pytest.approx(0.0)
+    assert outputs[31] == pytest.approx(31e-3)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.read_sweep("sweep 0 1.9 1.9\n")
+
+
+def test_top_level_needs_the_subcircuit(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".include a.spice\n.subckt other a b\n.ends other\n")
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.top_level(path)
