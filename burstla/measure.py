@@ -37,11 +37,16 @@ def decisions(time, out, start, count, delay, first=0, bit=BIT):
     return np.interp(centres, time, out)
 
 
+def errors_at(time, out, bits, start, delay, first=0, bit=BIT):
+    """Wrong decisions from bit index `first` when the output is sampled with this latency."""
+    sampled = decisions(time, out, start, len(bits), delay, first, bit)
+    return int(np.sum((sampled > 0) != (np.asarray(bits[first:]) > 0)))
+
+
 def bit_errors(time, out, bits, start, first=0, bit=BIT):
     """(errors, latency) from bit index `first` to the end of the burst."""
     delay = latency(time, out, bits, start, first, bit)
-    sampled = decisions(time, out, start, len(bits), delay, first, bit)
-    return int(np.sum((sampled > 0) != (np.asarray(bits[first:]) > 0))), delay
+    return errors_at(time, out, bits, start, delay, first, bit), delay
 
 
 def duty_cycles(time, out, bits, start, first, bit=BIT):

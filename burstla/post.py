@@ -40,19 +40,27 @@ def vce_table(waves, probes=PROBES):
     return sorted(found, key=lambda pair: -pair[1])
 
 
+def errors_without_latency(time, out, bits, start, first, error):
+    """Errors of an output that does not follow the data, decided at the bit centres."""
+    print(f"the output does not follow the data ({error}); bits are decided with no latency")
+    return measure.errors_at(time, out, bits, start, 0.0, first)
+
+
 def burst_duty(folder):
     time, waves = read_raw(Path(folder) / "burst_duty.raw")
     out, bits, start = output(waves), stimuli.sent_bits("burst_duty"), second_start("burst_duty")
     try:
         errors, delay = measure.bit_errors(time, out, bits, start, QUIET_FIRST)
-        duties = measure.duty_cycles(time, out, bits, start, QUIET_FIRST)
         print(f"latency_ps = {delay * 1e12:.1f}")
-        print(f"bit_errors = {errors}")
-        for duty in duties:
+    except WaveError as error:
+        errors = errors_without_latency(time, out, bits, start, QUIET_FIRST, error)
+    print(f"bit_errors = {errors}")
+    try:
+        for duty in measure.duty_cycles(time, out, bits, start, QUIET_FIRST):
             print(f"duty_pct = {duty:.3f}")
     except WaveError as error:
-        print(f"quiet burst not received: {error}")
-        print("bit_errors = nan\nduty_pct = nan")
+        print(f"no duty cycle: {error}")
+        print("duty_pct = nan")
     table = vce_table(waves)
     print("largest Vce of each npn13G2 (V)")
     for instance, vce in table:
@@ -70,14 +78,17 @@ def prbs(folder):
     print(f"icc_ma = {-1e3 * np.mean(waves[supply][window]):.3f}")
     try:
         errors, delay = measure.bit_errors(time, out, bits, start, PRBS_FIRST)
+        print(f"latency_ps = {delay * 1e12:.1f}")
+    except WaveError as error:
+        errors = errors_without_latency(time, out, bits, start, PRBS_FIRST, error)
+    print(f"errors = {errors}")
+    try:
         high, low = measure.levels(time, out, bits, start, PRBS_FIRST)
         rise, fall = measure.edge_times(time, out, bits, start, PRBS_FIRST)
     except WaveError as error:
-        print(f"burst not received: {error}")
-        print("errors = nan\nvppd_mv = nan\nrise_ps = nan\nfall_ps = nan")
+        print(f"no output levels or edges: {error}")
+        print("vppd_mv = nan\nrise_ps = nan\nfall_ps = nan")
         return
-    print(f"latency_ps = {delay * 1e12:.1f}")
-    print(f"errors = {errors}")
     print(f"vppd_mv = {1e3 * (high - low):.2f}")
     print(f"rise_ps = {rise * 1e12:.2f}")
     print(f"fall_ps = {fall * 1e12:.2f}")

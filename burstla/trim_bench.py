@@ -19,6 +19,7 @@ START_EDGE = 50e-9
 VOTES = 1
 BITS = 5
 SINE_AMPLITUDE = 2e-3
+COARSE_AMPLITUDE = 40e-3
 SINE_FREQUENCY = 625e6
 SINE_SETTLE_PERIODS = 2
 NULL_PERIODS = 10
@@ -39,8 +40,13 @@ def timing():
     done = START_EDGE + BITS * cycles_per_bit * CLOCK_PERIOD
     sine = done + CLOCK_PERIOD
     window = sine + SINE_SETTLE_PERIODS / SINE_FREQUENCY
-    stop = window + NULL_PERIODS / SINE_FREQUENCY + 1e-9
+    stop = coarse_window(window) + NULL_PERIODS / SINE_FREQUENCY + 1e-9
     return done, sine, window, stop
+
+
+def coarse_window(window):
+    """Start of the second null, whose larger sine reads an offset that the trim could not cancel."""
+    return window + (NULL_PERIODS + SINE_SETTLE_PERIODS) / SINE_FREQUENCY
 
 
 def top_level(path=ROOT / "spice" / "burst_la.spice"):
@@ -69,7 +75,9 @@ def deck(header, netlist, vdd_dig, sweep=False):
         "ibias vcc ibias 100u",
         "",
         "* TIA model, dark during the search, then the null sine, 50 ohm a side",
-        f"vsig diff 0 sin(0 {SINE_AMPLITUDE} {SINE_FREQUENCY} {sine} 0 0)",
+        f"vsig unit 0 sin(0 1 {SINE_FREQUENCY} {sine} 0 0)",
+        f"bsig diff 0 v = v(unit) * (time < {coarse_window(window) - SINE_SETTLE_PERIODS / SINE_FREQUENCY} "
+        f"? {SINE_AMPLITUDE} : {COARSE_AMPLITUDE})",
         "bsrcp srcp 0 v = vcm + v(diff) / 2",
         "bsrcn srcn 0 v = vcm - v(diff) / 2",
         "rsrcp srcp inp 50",
@@ -209,7 +217,11 @@ def main():
             print(f"sweep_match = {int(best == code)}")
 
         _, _, window, _ = timing()
-        offset = null.read_null(folder / "trim.txt", SINE_AMPLITUDE, SINE_FREQUENCY, window, NULL_PERIODS)
+        try:
+            offset = null.read_null(folder / "trim.txt", SINE_AMPLITUDE, SINE_FREQUENCY, window, NULL_PERIODS)
+        except null.NullError as error:
+            print(f"the {SINE_AMPLITUDE * 1e3:g} mV null saturates ({error}); the {COARSE_AMPLITUDE * 1e3:g} mV null gives the offset")
+            offset = null.read_null(folder / "trim.txt", COARSE_AMPLITUDE, SINE_FREQUENCY, coarse_window(window), NULL_PERIODS)
     except (BenchError, wave.WaveError, null.NullError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

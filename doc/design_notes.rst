@@ -73,3 +73,16 @@ atc_settle stopped on a ch_stage load
    An early copy of ch_stage as the lap/lan load stopped with "timestep too small" at the first edge after
    a long run of the 600 mVpp burst. With the final ch_stage (load pairs that no longer saturate) the
    bench runs clean at every corner with the real stage as the load.
+
+Whole circuit
+-------------
+
+"Timestep too small" at a PWL corner
+   At fast_hot, and at tt with a planted fault, ngspice stopped exactly at a corner of the input's PWL
+   source (the first edge after six zeros of the PRBS, or the end of the first edge of a burst), with the
+   trouble in pol_sense or in a charging follower. Every failure reported the same last step of
+   6.25e-24 s, one eighth of ngspice's least step, so Newton failed at the breakpoint for every step size.
+   A 4 ps step or a tighter charge tolerance moved the failure elsewhere rather than curing it. The
+   stimuli are now smooth tanh edges written as B-sources, which set no breakpoints, and both failing runs
+   pass with the default options. pol_sense's on side also sat in soft saturation (Vbc = 0.36 V at
+   fast_hot), so its level shift went from 0.45 to 0.6 V (24 kohm), with no change to its decision time.

@@ -8,10 +8,12 @@ XM2 bp ib vee vee sg13_hv_nmos w=5u l=1u ng=1         $ 25 uA
 XM3 bn ib vee vee sg13_hv_nmos w=5u l=1u ng=1
 
 * level shift
-* The bases sit 0.45 V below the outputs, so the collectors can sit a PMOS Vgs
-* under vcc with Vbc at most 0.44 V at slow_cold.
-XR1 ip bp vee rppd w=0.5u l=35u                       $ 18 kohm, 0.45 V at 25 uA
-XR2 in bn vee rppd w=0.5u l=35u
+* The bases sit 0.6 V below the outputs, so the collectors can sit a PMOS Vgs
+* under vcc while the on side stays out of soft saturation. At 0.45 V the on side
+* reached Vbc = 0.36 V at fast_hot, and the first edge after a long run stopped
+* ngspice with "timestep too small".
+XR1 ip bp vee rppd w=0.5u l=47u                       $ 24 kohm, 0.6 V at 25 uA
+XR2 in bn vee rppd w=0.5u l=47u
 XC1 ip bp cap_cmim w=7u l=7u                          $ 74 fF, the smallest, passes the edges
 XC2 in bn cap_cmim w=7u l=7u
 

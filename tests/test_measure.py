@@ -55,7 +55,7 @@ def test_inverted_output_makes_errors():
     assert measure.bit_errors(time, -out, bits, START, 32)[0] > 40
 
 
-@pytest.mark.parametrize("share, duty", [(0.25, 55.859), (0.75, 44.141), (0.5, 50.0)])
+@pytest.mark.parametrize("share, duty", [(0.25, 54.6875), (0.75, 45.3125), (0.5, 50.0)])
 def test_duty_from_a_shifted_threshold(share, duty):
     # High time is one bit plus the ramp times (1 - 2 share) on a linear ramp.
     bits = stimuli.preamble(64)
@@ -120,3 +120,25 @@ def test_raw_file_missing_or_garbled(tmp_path):
     garbled.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 40)
     with pytest.raises(WaveError):
         read_raw(garbled)
+
+
+def test_a_stuck_output_counts_every_other_bit():
+    bits = stimuli.preamble(64)
+    time = np.arange(0, 80e-9, STEP)
+    stuck = np.full_like(time, 0.2)
+    assert measure.errors_at(time, stuck, bits, START, 0.0, 15) == 25
+    assert measure.errors_at(time, -stuck, bits, START, 0.0, 15) == 24
+
+
+def test_post_prints_errors_of_a_stuck_output(tmp_path, capsys, monkeypatch):
+    sequence = stimuli.sequences()[0]
+    time = np.arange(0, sequence.stop, 5e-12)
+    names = ["time", "outp", "outn"]
+    data = np.column_stack([time, np.full_like(time, 2.4), np.full_like(time, 2.1)])
+    header = (f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: {time.size}\n"
+              "Variables:\n" + "".join(f"\t{index}\tv({name})\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+    (tmp_path / "burst_duty.raw").write_bytes(header.encode() + data.astype("<f8").tobytes())
+    monkeypatch.setattr(post, "vce_table", lambda waves: [("xdut.xq", 1.2)])
+    post.burst_duty(tmp_path)
+    printed = capsys.readouterr().out
+    assert "bit_errors = 25\n" in printed and "duty_pct = nan" in printed

@@ -21,7 +21,8 @@ def test_deck_includes_header_then_netlist_and_no_cell_files():
     assert lines.index(".include HEADER.spice") < lines.index(".include CELLS.spice")
     assert sum(line.startswith(".include") for line in lines) == 2
     assert ".subckt burst_la" in deck and ".ends burst_la" in deck
-    assert "sin(0 0.002 625000000.0" in deck
+    assert "sin(0 1 625000000.0" in deck
+    assert "? 0.002 : 0.04)" in deck
     assert "t_rise=100p t_fall=100p" in deck and "rise_delay=100p" in deck
     assert "in_low=0.6 in_high=0.6" in deck
     assert "sweep" not in deck
@@ -77,3 +78,11 @@ def test_top_level_needs_the_subcircuit(tmp_path):
     path.write_text(".include a.spice\n.subckt other a b\n.ends other\n")
     with pytest.raises(trim_bench.BenchError):
         trim_bench.top_level(path)
+
+
+def test_coarse_null_follows_the_fine_one():
+    _, sine, window, stop = trim_bench.timing()
+    coarse = trim_bench.coarse_window(window)
+    period = 1 / trim_bench.SINE_FREQUENCY
+    assert window + trim_bench.NULL_PERIODS * period < coarse - trim_bench.SINE_SETTLE_PERIODS * period + 1e-15
+    assert coarse + trim_bench.NULL_PERIODS * period < stop

@@ -1,0 +1,82 @@
+# ovalo-burst
+
+ovalo-burst is a 1.25 Gb/s burst-mode limiting amplifier for the upstream receiver of an EPON optical
+line terminal, built as a hard macro in IHP SG13G2. It takes the DC-coupled differential output of a TIA,
+finds each burst's decision threshold within a few bits and drives a CML output. The threshold comes from
+two identical top-peak detectors, one on each input leg, whose charging current follows the burst's
+amplitude: an amplitude detector drives an sg13_hv PMOS in series with each charging follower, so a loud
+burst charges the hold capacitors fast and a quiet one charges them without overshoot. The difference of the
+held peaks is the burst's offset, and it is taken off at the limiter input, so the followers' Vbe cancels
+and only mismatch is left. A 5-bit current DAC at the limiter input trims that, under a small
+successive-approximation search in SystemVerilog.
+
+```
+ TIA   inp --50R--+------------------------------+
+ model inn --50R--|--+                           |
+                  |  |   atc_core                |
+                  |  +-> amp_det --vgc,vrst--+   |
+                  +----> pk_det (p) --pkp----|---|--+
+                  |  +-> pk_det (n) --pkn----+   |  |
+                  v  v                           v  v
+               lvl_shift --lsp,lsn--> sub_net --lap,lan--> ch_stage --> ch_stage --> cml_drv --> outp, outn
+                                                  ^                                      |
+                                   t[4:0], thalf -> trim_dac                         pol_sense --> pol
+                                                  ^                                      |
+                                                  +------------ sar_trim <---------------+
+```
+
+The main figure is clean data from the 16th preamble bit of a 10 mVpp burst that follows a 600 mVpp burst.
+The datasheet (doc/datasheet.rst) describes the blocks, pins, burst timing and trim procedure, and
+doc/design_review.rst and doc/design_notes.rst keep the review cases and the design failures met so far.
+
+## Results
+
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads; no block is drawn
+yet), simulated by `signoff run signoff/burst_la.toml` at tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C,
+wcs passives and HBT) and fast_hot (ff, 2.625 V, 85 C, bcs). Rows that are not met yet are listed in
+signoff/pending with their best figure.
+
+RESULTS_TABLE
+
+## Running it
+
+Both commands install nothing beyond the Python packages in requirements.txt and work on a fresh machine
+that has the tools listed below.
+
+```
+make main      # burst_duty at tt: prints its figures and writes build/burst_duty_tt.png
+bash .ci/run   # what CI runs: pip packages, then make check (pytest, logic bench, signoff run)
+```
+
+`make check` is the test command. It runs the known-answer tests, the trim logic's bench in Icarus and then
+`signoff run` on each configuration in signoff/, and prints signoff/pending. `signoff` is the project's
+sign-off tool and is needed; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off of every row over corners and mismatch |
+| ngspice 45 with the IHP SG13G2 models under PDK_ROOT | every bench |
+| Verilator (through `ngspice vlnggen`) | the trim search inside ngspice (d_cosim) |
+| Icarus Verilog | the trim logic's bench |
+| Python 3 with numpy, matplotlib, pytest | stimuli, measurements, plots, tests |
+
+## Run times
+
+A CI run holds about 45 whole-circuit transients, so each must stay within about 4 CPU-minutes. The table
+gives the longest run of each bench in the sign-off run named above, in CPU seconds of one ngspice thread.
+
+RUNTIME_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, and burst_la.spice, the top level that the benches include |
+| rtl/ | sar_trim.sv, its d_cosim wrapper and its self-checking bench |
+| benches/ | ngspice decks, the whole-circuit fixture, generated stimuli and Vce probes |
+| burstla/ | Python: stimuli, measurements, the trim bench, plots |
+| sizing/ | ngspice sweeps that write the npn13G2 and sg13_hv tables in sizing/tables (make tables) |
+| signoff/ | burst_la.toml, the locked limits copy, pending |
+| tests/ | known-answer tests, cases/, fixtures/, faults/ |
+| doc/ | datasheet, design review, design notes, plots |
