@@ -61,6 +61,6 @@ let vsd_ls_n = v(lsn) - v(xls.cln)
 let icc_atc = -1e3 * i(vatc)
 let icc_ls = -1e3 * i(vls)
 wrdata atc_settle.dat v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn) hold_p hold_n pk_ma lim_p_ma lim_n_ma v(xatc.vgc) v(xatc.vrst) vce_ch_p vce_ch_n vce_ls_p vce_ls_n icc_atc icc_ls vsd_ro_p vsd_ro_n vsd_ls_p vsd_ls_n
-rusage totaltime
+rusage time
 .endc
 .end

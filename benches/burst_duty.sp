@@ -14,6 +14,6 @@ ovalo-burst burst_duty: a loud burst, a guard with reset, then a quiet 1010 prea
 set filetype=binary
 run
 write burst_duty.raw
-rusage totaltime
+rusage time
 .endc
 .end

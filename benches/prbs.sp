@@ -13,6 +13,6 @@ ovalo-burst prbs: a burst at the other extreme, a guard with reset, then a 127-b
 set filetype=binary
 run
 write prbs.raw
-rusage totaltime
+rusage time
 .endc
 .end

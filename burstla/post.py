@@ -40,21 +40,21 @@ def vce_table(waves, probes=PROBES):
     return sorted(found, key=lambda pair: -pair[1])
 
 
-def errors_without_latency(time, out, bits, start, first, error):
-    """Errors of an output that does not follow the data, decided at the bit centres."""
-    print(f"the output does not follow the data ({error}); bits are decided with no latency")
-    return measure.errors_at(time, out, bits, start, 0.0, first)
+def received_errors(time, out, bits, start, first):
+    """Bit errors from index `first`; an output that does not follow the data is decided with no latency."""
+    try:
+        errors, delay = measure.bit_errors(time, out, bits, start, first)
+        print(f"latency_ps = {delay * 1e12:.1f}")
+        return errors
+    except WaveError as error:
+        print(f"the output does not follow the data ({error}); bits are decided with no latency")
+        return measure.errors_at(time, out, bits, start, 0.0, first)
 
 
 def burst_duty(folder):
     time, waves = read_raw(Path(folder) / "burst_duty.raw")
     out, bits, start = output(waves), stimuli.sent_bits("burst_duty"), second_start("burst_duty")
-    try:
-        errors, delay = measure.bit_errors(time, out, bits, start, QUIET_FIRST)
-        print(f"latency_ps = {delay * 1e12:.1f}")
-    except WaveError as error:
-        errors = errors_without_latency(time, out, bits, start, QUIET_FIRST, error)
-    print(f"bit_errors = {errors}")
+    print(f"bit_errors = {received_errors(time, out, bits, start, QUIET_FIRST)}")
     try:
         for duty in measure.duty_cycles(time, out, bits, start, QUIET_FIRST):
             print(f"duty_pct = {duty:.3f}")
@@ -76,12 +76,7 @@ def prbs(folder):
         raise WaveError("the raw file holds no supply current i(vvcc)")
     window = (time > start) & (time < start + len(bits) * stimuli.BIT)
     print(f"icc_ma = {-1e3 * np.mean(waves[supply][window]):.3f}")
-    try:
-        errors, delay = measure.bit_errors(time, out, bits, start, PRBS_FIRST)
-        print(f"latency_ps = {delay * 1e12:.1f}")
-    except WaveError as error:
-        errors = errors_without_latency(time, out, bits, start, PRBS_FIRST, error)
-    print(f"errors = {errors}")
+    print(f"errors = {received_errors(time, out, bits, start, PRBS_FIRST)}")
     try:
         high, low = measure.levels(time, out, bits, start, PRBS_FIRST)
         rise, fall = measure.edge_times(time, out, bits, start, PRBS_FIRST)
