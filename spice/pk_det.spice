@@ -5,7 +5,12 @@
 
 * charging path
 XMlim col vgc vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 $ 10x the vgc diode, limit 0.45 to 0.53 mA quiet, 0.93 mA loud
-XQch col in hold vee npn13G2 Nx=1 $ npn_table: Vbe 0.665 V at 1 uA
+* The kit draws npn13G2 mismatch as a 10% spread of emitter area whatever Nx is, so
+* the follower is four separate units. That halves sigma(Vbe) to 1.3 mV.
+XQch1 col in hold vee npn13G2 Nx=1 $ npn_table: Vbe 0.665 V at 1 uA, so 0.63 V at 0.25 uA a unit
+XQch2 col in hold vee npn13G2 Nx=1
+XQch3 col in hold vee npn13G2 Nx=1
+XQch4 col in hold vee npn13G2 Nx=1
 
 * hold capacitor, four units for the common-centroid layout
 XC1 hold vee cap_cmim w=12.9u l=12.9u $ 4 x 0.25 pF
@@ -25,9 +30,12 @@ XMrst hold rst vrst vee sg13_hv_nmos w=10u l=0.45u ng=2 $ Ron 410 to 620 ohm, Ro
 * We use an lv PMOS because an hv one needs 0.69 to 0.92 V of |Vgs| at 0.8 mA, more
 * than the follower's Vbe at 1 uA, and pk would sit within 0.15 V of vcc at 600 mVpp.
 * The diode at clamp keeps the lv device's Vsd between 0.24 and 1.11 V.
-XMsrc pbias ib vee vee sg13_hv_nmos w=10u l=2u ng=2 $ 50 uA into the source mirror
-XMpd pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=2 $ mirror diode
+* Each detector has its own source mirror, so its current mismatch lands in pkp - pkn
+* as dI/gm. We run the mirror at 100 uA, on twice the area, rather than lengthen XMps,
+* because an XMps of 320u/2u slowed pk enough to cost 3% of duty in a quiet burst.
+XMsrc pbias ib vee vee sg13_hv_nmos w=20u l=2u ng=4 $ 100 uA into the source mirror, sigma(Vt) 1.1 mV
+XMpd pbias pbias vcc vcc sg13_hv_pmos w=20u l=1u ng=4 $ mirror diode, sigma(Vt) 1.0 mV
 XMps pk pbias vcc vcc sg13_hv_pmos w=160u l=1u ng=32 $ 0.8 mA, sub_net takes up to 0.4 mA of it
-XMro clamp hold pk pk sg13_lv_pmos w=120u l=0.2u ng=12 $ |Vgs| 0.47 to 0.64 V, pk 0.43 V under vcc at 600 mVpp
+XMro clamp hold pk pk sg13_lv_pmos w=240u l=0.4u ng=24 $ W/L 600, L 0.4u halves the effect of the 2 nm L spread
 XMcl clamp clamp vee vee sg13_hv_nmos w=12u l=0.45u ng=2 $ about 1 V, tracks the readout current
 .ends pk_det
