@@ -133,14 +133,93 @@ Operating conditions
 Performance
 -----------
 
-PERFORMANCE_TABLE
+From ``signoff run signoff/burst_la.toml`` of 2026-12-19 on commit 7a4b1da, schematic. Each value is the
+worst over the run's amplitudes, supplies and mismatch samples at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Bit errors from bit 16, 10 mVpp after 600 mVpp
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Duty cycle from bit 16, 10 mVpp after 600 mVpp
+     - 45 to 55%
+     - 48.4 to 50.2%
+     - 48.1 to 50.1%
+     - 48.6 to 50.4%
+   * - Errors over 127-bit PRBS7, 10 and 600 mVpp
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Output swing
+     - at least 400 mVppd
+     - 529
+     - 520
+     - 529
+   * - 20-80% rise / fall
+     - at most 130 ps
+     - 27 / 29
+     - 21 / 22
+     - 39 / 43
+   * - Threshold error 8 ns after burst start, 10 and 600 mVpp
+     - at most 15%
+     - 6.4%
+     - 5.4%
+     - 8.1%
+   * - Offset after trim, 10 mismatch samples
+     - at most 1 mV
+     - 0.61
+     - 0.81
+     - 0.77
+   * - Supply current at 2.5 V
+     - at most 31 mA
+     - 19.6
+     -
+     -
+   * - Largest npn13G2 Vce, vcc at 2.625 V
+     - at most 1.5 V
+     - 1.34
+     - 1.43
+     - 1.26
+   * - Gain from input to output at 625 MHz
+     - at least 46 dB
+     - 55.2
+     - 62.1
+     - 49.0
+   * - Cherry-Hooper peaking
+     - at most 1 dB
+     - 0.54
+     - 0.61
+     - 0.49
+   * - Duty cycle from bit 16 at 5 mVpp (stretch)
+     - 45 to 55%
+     - 45.7 to 50.3%
+     - 45.1 to 50.1%
+     - 46.1 to 50.5%
+   * - Input noise to 1 GHz, estimated from .noise (stretch)
+     - at most 500 uVrms
+     - 364
+     - 335
+     - 382
 
 Trim
 ----
 
 The residual offset of the threshold and the limiter is trimmed once, on the tester, by a 5-bit current
-DAC at the limiter input. One code is 1.47 mV referred to the input at tt (1.37 to 1.59 mV over the
-corners, measured by the sine null in the trim bench), and code 10000 is zero. The procedure is:
+DAC at the limiter input, and code 10000 is zero. One code moves v(lap) - v(lan) by about 0.58 mV. Referred
+to the input it is 0.95 to 1.01 mV at tt over the 40 samples of offset_dc, which compares the code's DC
+effect with the input's gain at 625 MHz, against the 1.5 mV that the specification names. An earlier
+build's trim bench read 1.47 mV from the sine null. The two readings differ by the limiter's lower gain at
+DC, where the npn13G2 self-heating acts, and the step is listed as open in signoff/pending. The procedure
+is:
 
 1. Power the part, hold rst low and leave both inputs at the dark level through the TIA's output
    impedance, so that the ATC is active and settled.
@@ -155,14 +234,19 @@ truncates, and the residual is at most half an LSB plus the DAC's nonlinearity. 
 stands 0.32 mVrms of input noise: in the logic bench's noisy pass no in-range search left more than 1 mV.
 
 Offset before trim
-   OFFSET_BEFORE_TRIM
+   Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, same sign-off run), the offset that
+   the trim must cancel has a mean of +0.70 mV and a sigma of 4.27 mV referred to the input, with the worst
+   sample at +10.9 mV. In trim codes the 3-sigma spread is -12.4 to +13.8 codes from code 10000, inside the
+   DAC's 16 codes each way. The bench finds the offset as the differential current at lap/lan that nulls
+   the output, and refers it to the input with the output's response to that current at DC and to the
+   input at 625 MHz.
 
 Open items
 ----------
 
 The rows that are not met, and the parts not built yet, are listed in signoff/pending with their best
-figures or reasons. The main ones are the trim range (some mismatch samples carry more offset than the
-DAC can take), the Verilog-A model, the ATC core's layout and the trim logic's OpenROAD flow.
+figures or reasons. The main ones are the Verilog-A model, the ATC core's layout (row 4 is on the schematic
+until then) and the trim logic's OpenROAD flow.
 
 .. image:: plots/burst_duty_tt.png
    :alt: The quiet burst after the loud one at tt: input, lap - lan and output

@@ -74,6 +74,37 @@ atc_settle stopped on a ch_stage load
    a long run of the 600 mVpp burst. With the final ch_stage (load pairs that no longer saturate) the
    bench runs clean at every corner with the real stage as the load.
 
+Offset before trim
+------------------
+
+npn13G2 offset does not shrink with Nx
+   The first mismatch runs put the offset before trim at 9.6 mV sigma (40 samples at tt), so the trim
+   search ended on code 0 in some samples. With mismatch switched on one device group at a time, the
+   npn13G2 group alone gave 8 mV. The kit draws npn13G2 mismatch as a 10% spread of emitter area for
+   each instance whatever its Nx, which is 2.6 mV of Vbe a device, so a larger device matches no better.
+   Matched npn13G2 are now built from separate Nx = 1 units in parallel: four for each charging and
+   level-shift follower and six for each side of the first Cherry-Hooper pair. Together with larger
+   rppd loads in ch_stage and sub_net and a larger source mirror in pk_det, the offset came to 4.3 mV
+   sigma on the same seeds.
+
+A longer readout source slowed the peak path
+   pk_det's 0.8 mA source at 320/2 um, chosen for matching, took 3.7 points off the quiet burst's duty
+   cycle at bit 16 (45.6% against 49.3%). The source stays at 160/1 um, and its mirror runs at 100 uA on
+   twice the area instead.
+
+A larger lv follower in lvl_shift cost bandwidth
+   At 240/0.4 um the level-shift follower cut the chain's bandwidth from 1.83 to 1.71 GHz at tt, for
+   0.3 mV less offset. It stays at 120/0.2 um.
+
+Four charging-follower units deepen the reset
+   Four units lower the follower's Vbe by 36 mV, so the reset ends 36 mV deeper, and with the small
+   readout the error at 8 ns rose to 10.2% at 10 mVpp. With the readout at 240/0.4 um it stays at 6.5%,
+   so the two changes go together.
+
+Measure results are lost after the next analysis
+   A .meas result lives in the plot of its own analysis, so offset_dc copies each one into a ``set``
+   variable right after it.
+
 Whole circuit
 -------------
 

@@ -28,8 +28,8 @@ fix, and no limit was eased. The last column names the test or run that covers t
        2.25 mV off. Five steered bits alone also give only odd multiples of LSB/2, so no code is zero.
      - serious
      - thalf takes half an LSB off during the search, and a fixed half unit makes code 10000 exactly zero.
-     - ``make logic`` (offsets of +/-24 mV in 0.1 mV steps, residual at most LSB/2) and row ``dac_zero``
-       (bench dac_levels).
+     - Rows ``logic_bench`` and ``logic_reset`` (rtl/tb_sar_trim.sv in Icarus: offsets of +/-24 mV in
+       0.1 mV steps, residual at most LSB/2) and row ``dac_zero`` (bench dac_levels).
    * - R3
      - Reading the trim residual as output offset over gain fails good trims, because the chain limits at
        about 1 mV referred to the input.
@@ -83,13 +83,15 @@ fix, and no limit was eased. The last column names the test or run that covers t
      - serious
      - sar_trim decides each bit by a majority of a vote count set at its input (1 in the noiseless
        transistor run, 63 on the tester).
-     - ``make logic`` runs the sweep again with 0.32 mVrms of seeded noise and 63 votes.
+     - The logic bench runs the sweep again with 0.32 mVrms of seeded noise and 63 votes and prints the
+       share of searches that end over 1 mV (none of 473 in range).
    * - C2
      - A 10% mismatch of the two hold biases gives 2.5 mV in the dark, which the trim cancels, but only
        about a quarter of it exists at bit 16 of a burst, so the trim is then about 1.9 mV wrong.
      - serious
-     - The hold-bias sinks are long and at high overdrive, sized for about 1% sigma.
-     - Not yet covered: a burst_duty run with mismatch and the searched code stands in signoff/pending.
+     - The hold-bias sinks are long and at high overdrive (2/20 um), sized for about 1% sigma.
+     - Not covered yet: the burst_duty run with mismatch and the searched code stands in signoff/pending
+       as hold_bias_mismatch.
    * - C3
      - The threshold was read before the readouts, so a readout whose current source collapses at
        600 mVpp would move the real threshold unseen.

@@ -32,11 +32,35 @@ doc/design_review.rst and doc/design_notes.rst keep the review cases and the des
 ## Results
 
 Every figure below is from the schematic (hand-written SPICE with estimated wire loads; no block is drawn
-yet), simulated by `signoff run signoff/burst_la.toml` at tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C,
-wcs passives and HBT) and fast_hot (ff, 2.625 V, 85 C, bcs). Rows that are not met yet are listed in
-signoff/pending with their best figure.
+yet), simulated at tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, wcs passives and HBT) and fast_hot
+(ff, 2.625 V, 85 C, bcs). What is not met or not built yet is listed in signoff/pending.
 
-RESULTS_TABLE
+The run is `signoff run signoff/burst_la.toml` of 2026-12-19 on commit 7a4b1da (the sign-off verdict was
+SIGNOFF OPEN: every failing item is on the pending list). Each cell gives the worst value over the run's
+amplitudes, supplies and samples at that corner.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Main function: bit errors from bit 16 of 10 mVpp after 600 mVpp | 0 | 0 | 0 | 0 |
+| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 48.4% | 48.1% | 48.6% |
+| 2: errors over 127-bit PRBS7, 10 and 600 mVpp | 0 | 0 | 0 | 0 |
+| 3: output swing | at least 400 mVppd | 529 | 520 | 529 |
+| 3: 20-80% rise / fall | at most 130 ps | 27 / 29 | 21 / 22 | 39 / 43 |
+| 4: threshold error 8 ns after burst start (schematic, not yet the extracted core) | at most 15% | 6.4% | 5.4% | 8.1% |
+| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.61 | 0.81 | 0.77 |
+| 6: supply current at 2.5 V | at most 31 mA | 19.6 | | |
+| 7: model against transistors | within 25% | not built | | |
+| npn13G2 Vce at 2.625 V | at most 1.5 V | 1.34 | 1.43 | 1.26 |
+| Cherry-Hooper peaking | at most 1 dB | 0.54 | 0.61 | 0.49 |
+| Trim logic bench: failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Stretch: row 1 at 5 mVpp | 45 to 55% | 45.7% | 45.1% | 46.1% |
+| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 364 | 335 | 382 |
+
+The project's own rows hold too: the chain gain at 625 MHz is 55.2, 62.1 and 49.0 dB (at least 46),
+pol_sense settles in 1.41, 1.63 and 1.37 ns (at most 2), the DAC's zero is 57, 30 and 66 uV at lap/lan
+(within 75), the least readout current is 0.46, 0.48 and 0.42 mA (at least 0.35), an rppd gives 4kTR in
+.noise, and the offset before trim over 40 samples at tt spans -12.4 to +13.8 codes at 3 sigma (within 15).
+The trim logic's OpenROAD flow, the ATC core's layout and the Verilog-A model are not built yet.
 
 ## Running it
 
@@ -66,7 +90,15 @@ means that everything that failed is on the pending list.
 A CI run holds about 45 whole-circuit transients, so each must stay within about 4 CPU-minutes. The table
 gives the longest run of each bench in the sign-off run named above, in CPU seconds of one ngspice thread.
 
-RUNTIME_TABLE
+| Bench | Longest run (CPU s) | Runs in CI |
+|---|---|---|
+| burst_duty | 140 | 9 |
+| prbs | 177 | 6 |
+| trim | 79 | 30 |
+| atc_settle | 77 | 6 |
+| offset_dc | about 10 | 40 |
+
+The whole `signoff run`, with the planted fault, took 12.5 minutes on 8 cores (86 CPU-minutes).
 
 ## Layout of the repository
 
