@@ -250,3 +250,6 @@ until then) and the trim logic's OpenROAD flow.
 
 .. image:: plots/burst_duty_tt.png
    :alt: The quiet burst after the loud one at tt: input, lap - lan and output
+
+The plot is from ``make main`` (burst_duty at tt, schematic) on the commit named in its title. The grey
+line marks the quiet burst's first bit and the red line its 16th.
