@@ -74,6 +74,37 @@ atc_settle stopped on a ch_stage load
    a long run of the 600 mVpp burst. With the final ch_stage (load pairs that no longer saturate) the
    bench runs clean at every corner with the real stage as the load.
 
+Trim
+----
+
+False operating point in the bias block
+   With a resistor-biased NMOS cascode at ibias, a fresh operating point at tt and 2.375 V converged to a
+   false solution (-475 V on an inner node). The input mirror is now plain long-channel diodes (L = 4 um),
+   which hold each output within 0.6% over supply.
+
+DAC step too large
+   The DAC was first sized for an ideal 500 ohm at lap/lan and a gain of 0.5 from the input, and its step
+   read 2.13 mV at the input. The followers behind sub_net raise lap/lan to about 570 ohm, and the input
+   reaches lap at a gain of 0.47 at 625 MHz. The unit current went from 0.75 to 0.54 uA, and the 10 uA
+   reference mirror was resized with it so that the units keep their 0.4 V of headroom.
+
+Trim run too slow
+   ``tran 2p`` makes 2 ps ngspice's largest step, so one trim run took over 6 CPU-minutes. With a 20 ps
+   step it takes 80 to 110 s, and the null moves by 0.3 uV against 5 ps steps.
+
+Code sweep compared the wrong node
+   The check that a search ends on the best of all 32 codes first compared the chain's output at DC,
+   which limits within 1 mV and tells nothing, and then the first stage's output, which ignores the later
+   stages' offsets. It now takes the sign of the output with thalf high.
+
+vlnggen names its library after the first .v file
+   With .sv sources it wrote a hidden ``.so``. The Makefile copies the wrapper as ``sar_trim_cosim.v``
+   and passes ``-sv``.
+
+$isunknown in Icarus 13
+   ``$isunknown`` on a concatenation reported known values as unknown, so the reset test counted outputs
+   that were set. The bench uses a reduction XOR compared with ``1'bx`` instead.
+
 Offset before trim
 ------------------
 
