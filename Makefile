@@ -8,8 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: stimuli probes cosim
 
-# what CI runs; the tests first, so that a stale generated file in benches/ fails them
-check: test cosim logic signoff
+# what CI runs; the tests first, so that a stale generated file in benches/ fails them.
+# The logic bench runs inside signoff run (bench logic_bench); make logic runs it alone.
+check: test cosim signoff
 
 test:
 	python3 -m pytest -q tests

@@ -36,8 +36,9 @@ xch lap lan chp chn ib_ch vcc 0 ch_stage
 .save @n.xatc.xpkp.xmro.nsg13_lv_pmos[ids] @n.xatc.xpkp.xmlim.nsg13_hv_pmos[ids] @n.xatc.xpkn.xmlim.nsg13_hv_pmos[ids]
 .save i(vatc) i(vls)
 
-* A 5 ps step stopped with "timestep too small" at PWL corners at fast_hot and
-* slow_cold, so we use 2 ps.
+* The 2 ps step dates from PWL stimuli, with which a 5 ps step stopped with
+* "timestep too small" at fast_hot and slow_cold. The smooth stimuli have no such
+* corners; the 2 ps step is kept so that the figures stay those of the sign-off run.
 .tran 2p 109n
 
 .control

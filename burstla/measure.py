@@ -76,9 +76,10 @@ def duty_cycles(time, out, bits, start, first, bit=BIT):
     return found
 
 
-def levels(time, out, bits, start, first=0, bit=BIT):
+def levels(time, out, bits, start, first=0, bit=BIT, delay=None):
     """Settled (high, low) levels: the medians at the bit centres of ones and of zeros."""
-    delay = latency(time, out, bits, start, first, bit)
+    if delay is None:
+        delay = latency(time, out, bits, start, first, bit)
     sampled = decisions(time, out, start, len(bits), delay, first, bit)
     ones = np.asarray(bits[first:]) > 0
     if ones.all() or not ones.any():
@@ -88,8 +89,8 @@ def levels(time, out, bits, start, first=0, bit=BIT):
 
 def edge_times(time, out, bits, start, first=0, bit=BIT):
     """(rise, fall): the slowest 20-80% times over transitions between runs of two or more equal bits."""
-    high, low = levels(time, out, bits, start, first, bit)
     delay = latency(time, out, bits, start, first, bit)
+    high, low = levels(time, out, bits, start, first, bit, delay)
     swing = high - low
     if swing <= 0:
         raise WaveError("the output's ones are not above its zeros")

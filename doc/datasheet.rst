@@ -18,7 +18,8 @@ Threshold
    Two identical top-peak detectors follow the input legs. Each charges a 1 pF hold capacitor through an
    npn13G2 follower whose collector current is limited by an sg13_hv PMOS. The amplitude detector (a
    two-emitter max follower with a 1 ns average, against a replica of the dark level) sets that limit
-   from about 0.45 mA for a quiet burst to about 0.93 mA for a loud one. A loud burst therefore charges
+   from about 0.45 mA for a quiet burst to about 0.93 mA for a loud one (DC operating points of the
+   ATC core at the three corners, schematic, from its sizing runs). A loud burst therefore charges
    its holds within a nanosecond, while a quiet one charges them without overshoot. The p hold follows the
    top of inp and the n hold the top of inn. For a DC-coupled TIA the top of inn is the bottom of inp
    mirrored, so the difference of the two holds settles to the burst's mid level.
@@ -32,12 +33,13 @@ Subtraction
    The followers' Vbe and Vgs cancel between the p and n sides, and only mismatch is left for the trim.
 
 Limiter
-   Two Cherry-Hooper stages (3 mA each) and a CML driver (8 mA, 100 ohm rppd loads) give at least 48.9 dB
+   Two Cherry-Hooper stages (3 mA each) and a CML driver (8 mA, 100 ohm rppd loads) give at least 49.0 dB
    from the input to the output at 625 MHz, so a 10 mVpp burst overdrives the output several times.
    pol_sense reads the output's sign as a 1.2 V CMOS level for the trim.
 
 Reset
-   rst clears both holds to a level about 0.1 V below the dark hold. It must be high for 5 ns in each
+   rst clears both holds to a level 90 to 130 mV below the dark hold (the ATC core's sizing runs,
+   schematic, before the followers were split into units, which made the reset about 36 mV deeper). It must be high for 5 ns in each
    guard and must fall 0.8 ns before the next burst's first bit, because every nanosecond of dark between
    the end of rst and the burst is climb that the holds waste.
 

@@ -72,8 +72,9 @@ make main      # burst_duty at tt: prints its figures and writes build/burst_dut
 bash .ci/run   # what CI runs: pip packages, then make check (pytest, logic bench, signoff run)
 ```
 
-`make check` is the test command. It runs the known-answer tests, the trim logic's bench in Icarus and then
-`signoff run` on each configuration in signoff/, and prints signoff/pending. `signoff` is the project's
+`make check` is the test command. It runs the known-answer tests, builds the d_cosim library and then runs
+`signoff run` on each configuration in signoff/ (which also runs the trim logic's bench in Icarus), and
+prints signoff/pending. `signoff` is the project's
 sign-off tool and is needed; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
