@@ -30,11 +30,18 @@ xsub lsp lsn pkp pkn lap lan 0 sub_net
 Ich vcc ib_ch 50u
 xch lap lan chp chn ib_ch vcc 0 ch_stage
 
+* readout current of the p hold
+* A replica of the readout's drain clamp diode is driven at the clamp's voltage, so the
+* current is read from a labelled net and still exists when atc_core is extracted.
+Bclamp clamp_copy 0 V = v(xatc.clamp_p)
+Vclamp clamp_copy clamp_rep 0
+XMclamp clamp_rep clamp_rep 0 0 sg13_hv_nmos w=12u l=0.45u ng=2
+
+* only nets that are labelled in the core's top cell
 .save v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn)
-.save v(xatc.xpkp.hold) v(xatc.xpkn.hold) v(xatc.vgc) v(xatc.vrst)
-.save v(xatc.xpkp.col) v(xatc.xpkn.col) v(xatc.xpkp.clamp) v(xatc.xpkn.clamp) v(xls.clp) v(xls.cln) v(xls.colp) v(xls.coln) v(xls.ep) v(xls.en)
-.save @n.xatc.xpkp.xmro.nsg13_lv_pmos[ids] @n.xatc.xpkp.xmlim.nsg13_hv_pmos[ids] @n.xatc.xpkn.xmlim.nsg13_hv_pmos[ids]
-.save i(vatc) i(vls)
+.save v(xatc.hold_p) v(xatc.hold_n) v(xatc.vgc) v(xatc.vrst)
+.save v(xatc.col_p) v(xatc.col_n) v(xatc.clamp_p) v(xatc.clamp_n) v(xls.clp) v(xls.cln) v(xls.colp) v(xls.coln) v(xls.ep) v(xls.en)
+.save i(vatc) i(vls) i(vclamp)
 
 * The 2 ps step dates from PWL stimuli, with which a 5 ps step stopped with
 * "timestep too small" at fast_hot and slow_cold. The smooth stimuli have no such
@@ -46,22 +53,20 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let hold_p = v(xatc.xpkp.hold)
-let hold_n = v(xatc.xpkn.hold)
-let pk_ma = 1e3 * @n.xatc.xpkp.xmro.nsg13_lv_pmos[ids]
-let lim_p_ma = 1e3 * @n.xatc.xpkp.xmlim.nsg13_hv_pmos[ids]
-let lim_n_ma = 1e3 * @n.xatc.xpkn.xmlim.nsg13_hv_pmos[ids]
-let vce_ch_p = v(xatc.xpkp.col) - v(xatc.xpkp.hold)
-let vce_ch_n = v(xatc.xpkn.col) - v(xatc.xpkn.hold)
+let hold_p = v(xatc.hold_p)
+let hold_n = v(xatc.hold_n)
+let pk_ma = 1e3 * i(vclamp)
+let vce_ch_p = v(xatc.col_p) - v(xatc.hold_p)
+let vce_ch_n = v(xatc.col_n) - v(xatc.hold_n)
 let vce_ls_p = v(xls.colp) - v(xls.ep)
 let vce_ls_n = v(xls.coln) - v(xls.en)
-let vsd_ro_p = v(pkp) - v(xatc.xpkp.clamp)
-let vsd_ro_n = v(pkn) - v(xatc.xpkn.clamp)
+let vsd_ro_p = v(pkp) - v(xatc.clamp_p)
+let vsd_ro_n = v(pkn) - v(xatc.clamp_n)
 let vsd_ls_p = v(lsp) - v(xls.clp)
 let vsd_ls_n = v(lsn) - v(xls.cln)
 let icc_atc = -1e3 * i(vatc)
 let icc_ls = -1e3 * i(vls)
-wrdata atc_settle.dat v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn) hold_p hold_n pk_ma lim_p_ma lim_n_ma v(xatc.vgc) v(xatc.vrst) vce_ch_p vce_ch_n vce_ls_p vce_ls_n icc_atc icc_ls vsd_ro_p vsd_ro_n vsd_ls_p vsd_ls_n
+wrdata atc_settle.dat v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn) hold_p hold_n pk_ma v(xatc.vgc) v(xatc.vrst) vce_ch_p vce_ch_n vce_ls_p vce_ls_n icc_atc icc_ls vsd_ro_p vsd_ro_n vsd_ls_p vsd_ls_n
 rusage time
 .endc
 .end

@@ -44,13 +44,13 @@ cloadn outn 0 0.2p
 * current to the input. A second null with code 10001 gives the DAC step on the same scale.
 .control
 save outp outn xdut.lap xdut.lan xdut.lsp xdut.lsn xdut.pkp xdut.pkn xdut.o1p xdut.o1n
-+ xdut.xatc.xpkp.hold xdut.xatc.xpkn.hold
++ xdut.xatc.hold_p xdut.xatc.hold_n
 
 * node offsets at zero injection
 op
 let ls_mv = 1e3 * (v(xdut.lsp) - v(xdut.lsn))
 let pk_mv = 1e3 * (v(xdut.pkp) - v(xdut.pkn))
-let hold_mv = 1e3 * (v(xdut.xatc.xpkp.hold) - v(xdut.xatc.xpkn.hold))
+let hold_mv = 1e3 * (v(xdut.xatc.hold_p) - v(xdut.xatc.hold_n))
 let la_mv = 1e3 * (v(xdut.lap) - v(xdut.lan))
 let o1_mv = 1e3 * (v(xdut.o1p) - v(xdut.o1n))
 let out_mv = 1e3 * (v(outp) - v(outn))

@@ -1,7 +1,7 @@
 * pk_det: top-peak detector with amplitude-adaptive charging current
 * The ib port carries the gate line of the bias diode in atc_core, so that the
 * hold bias sinks of both detectors hang on one gate and match.
-.subckt pk_det in rst vgc vrst pk ib vcc vee
+.subckt pk_det in rst vgc vrst pk hold col clamp ib vcc vee
 
 * charging path
 XMlim col vgc vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 $ 10x the vgc diode, limit 0.45 to 0.53 mA quiet, 0.93 mA loud
