@@ -29,4 +29,16 @@ XMP6 p6 gp vcc vcc sg13_hv_pmos w=60u l=2u ng=6
 XMPC6 ib_drv gpc p6 p6 sg13_hv_pmos w=60u l=1u ng=6
 XMP7 p7 gp vcc vcc sg13_hv_pmos w=60u l=2u ng=6
 XMPC7 ib_pol gpc p7 p7 sg13_hv_pmos w=60u l=1u ng=6
+
+* est. wire, about 0.15 fF/um of Metal2
+* The outputs run 200 to 400 um to their blocks.
+XC1 ib_atc vee cparasitic c=45f
+XC2 ib_ls vee cparasitic c=45f
+XC3 ib_dac vee cparasitic c=60f
+XC4 ib_ch1 vee cparasitic c=30f
+XC5 ib_ch2 vee cparasitic c=30f
+XC6 ib_drv vee cparasitic c=45f
+XC7 ib_pol vee cparasitic c=60f
+XC8 gp vee cparasitic c=15f                           $ gate line over seven outputs
+XC9 gpc vee cparasitic c=15f
 .ends bias

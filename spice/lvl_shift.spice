@@ -32,4 +32,13 @@ XMsn lsn pbias vcc vcc sg13_hv_pmos w=160u l=1u ng=32
 XMfn cln en lsn lsn sg13_lv_pmos w=120u l=0.2u ng=12
 XQcn clnx clnx vee vee npn13G2 Nx=1
 XRcn2 cln clnx vee rppd w=2u l=0.6u
+
+* est. wire, about 0.15 fF/um of Metal2
+XCw1 ep vee cparasitic c=3f                          $ 20 um to the PMOS gate
+XCw2 en vee cparasitic c=3f
+XCw3 lsp vee cparasitic c=8f                         $ 50 um to sub_net
+XCw4 lsn vee cparasitic c=8f
+XCw5 colp vee cparasitic c=3f
+XCw6 coln vee cparasitic c=3f
+XCw7 pbias vee cparasitic c=10f                      $ across both legs
 .ends lvl_shift

@@ -34,7 +34,25 @@ XM7 fp fp vee vee sg13_hv_nmos w=4u l=0.5u ng=1       $ small, for little capaci
 XM8 x fp vee vee sg13_hv_nmos w=4u l=0.5u ng=1
 XM9 x cn vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2
 
-* inverter on vdd_dig
-XM10 pol x vdd_dig vdd_dig sg13_hv_pmos w=8u l=0.45u ng=2  $ hv_table: 4 uA/um at |Vgs| 1.08 V, slow_cold
-XM11 pol x vee vee sg13_hv_nmos w=0.5u l=1u ng=1      $ weak, puts the threshold near vdd_dig / 2
+* threshold stage on vdd_dig
+* x swings to vcc, so only a thick-oxide gate takes it. An sg13_hv inverter trips
+* only once x falls within 0.3 V of vee, where its PMOS turns on at vdd_dig = 1.08 V,
+* which cost 0.8 ns at ss and 85 C. The NMOS against a fixed PMOS load trips near
+* its own threshold, and lv inverters then drive pol.
+XM10 y vee vdd_dig vdd_dig sg13_hv_pmos w=6u l=0.45u    $ load, 25 uA at ss and 1.08 V
+XM11 y x vee vee sg13_hv_nmos w=2u l=0.45u             $ pulls y to 50 mV or less with x at vcc
+XM12 z y vdd_dig vdd_dig sg13_lv_pmos w=2u l=0.13u
+XM13 z y vee vee sg13_lv_nmos w=1u l=0.13u
+XM14 pol z vdd_dig vdd_dig sg13_lv_pmos w=4u l=0.13u   $ drives the trim logic's input and its wire
+XM15 pol z vee vee sg13_lv_nmos w=2u l=0.13u
+
+* est. wire, about 0.15 fF/um of Metal2
+XCw1 ip vee cparasitic c=8f                           $ 50 um from the driver outputs
+XCw2 in vee cparasitic c=8f
+XCw3 cp vee cparasitic c=3f
+XCw4 cn vee cparasitic c=3f
+XCw5 fp vee cparasitic c=2f
+XCw6 x vee cparasitic c=3f
+XCw8 y vee cparasitic c=1f
+XCw7 pol vee cparasitic c=8f                          $ 50 um to the trim logic
 .ends pol_sense
