@@ -2,7 +2,7 @@
 
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all check test signoff main tables stimuli probes cosim logic trim-cover
+.PHONY: all check test signoff main tables stimuli probes cosim logic trim-cover crossed layout gate-study
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -10,12 +10,12 @@ all: stimuli probes cosim
 
 # what CI runs; the tests first, so that a stale generated file in benches/ fails them.
 # The logic bench runs inside signoff run (bench logic_bench); make logic runs it alone.
-check: test cosim signoff
+check: test cosim layout signoff
 
 test:
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -62,3 +62,22 @@ trim-cover: cosim
 	-BURSTLA_TRIM_SWEEP=1 signoff sim signoff/burst_la.toml trim --corner tt,slow_cold --samples 3 -j 2 --out build/trim_cover
 	grep -H "^code =\|sweep_best_code\|offset_mv" build/trim_cover/spec/trim/*/command.log
 	test "$$(grep -l '^sweep_match = 1$$' build/trim_cover/spec/trim/*/command.log | wc -l)" -eq 6
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives that the
+# specification's ranges allow, outside CI; the design notes record the table. About 20 CPU-minutes.
+CROSSED := ss_hot,ff_cold,ff_hot_low,ss_cold_high,tt_wcs,tt_bcs
+crossed: layout
+	for bench in la_ac pol_step dac_levels atc_settle; do \
+	    signoff sim benches/crossed/crossed.toml $$bench --corner $(CROSSED) -j 4 --out build/crossed/$$bench || exit 1; done
+
+# the ATC core's GDS (not committed) and its picture; the PCells and the picture need the klayout module
+layout:
+	python3 layout/atc_core.py build/gds/atc_core.gds
+	signoff extract -D pex= --out build/pex/log --to build/pex/magic signoff/atc_core.toml atc_core
+	python3 layout/merge_fingers.py build/pex/magic/atc_core.spice build/pex/atc_core.spice
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py build/gds/atc_core.gds doc/plots/atc_core_layout.png
+
+# atc_settle and a short burst_duty with the charging gate adaptive or held, at every corner; it rewrites
+# the current circuit's rows of doc/gate_study.csv. About 180 CPU-minutes, three runs at a time.
+gate-study:
+	python3 -m burstla.gate_study --out build/gate --table doc/gate_study.csv --design current

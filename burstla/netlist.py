@@ -7,6 +7,9 @@ from pathlib import Path
 
 TOP = "xdut"
 
+# Cells simulated from their flat extracted netlists, where a net n of an inner instance x1 is x1_n
+DRAWN = ("atc_core",)
+
 
 def lines(path, seen=()):
     """Whole lines with comments and continuations folded, the project's .include files read in."""
@@ -41,22 +44,23 @@ def subcircuits(path):
     return found
 
 
-def npn_probes(path, top="burst_la", instance=TOP, outer=None):
+def npn_probes(path, top="burst_la", instance=TOP, outer=None, drawn=DRAWN):
     """(instance path, collector node, emitter node) for every npn13G2 under the top subcircuit."""
     parts = subcircuits(path)
     ports = parts[top][0]
     outer = outer or {port: f"{instance}.{port}" for port in ports}
 
-    def walk(name, prefix, nets):
+    def walk(name, prefix, nets, net_prefix, flat):
         for element, nodes, model in parts[name][1]:
             where = f"{prefix}.{element}"
-            mapped = [nets.get(node, f"{prefix}.{node}") for node in nodes]
+            mapped = [nets.get(node, f"{net_prefix}{node}") for node in nodes]
             if model == "npn13g2":
                 yield where, mapped[0], mapped[2]
             elif model in parts:
-                yield from walk(model, where, dict(zip(parts[model][0], mapped)))
+                below = f"{net_prefix}{element}_" if flat else f"{where}."
+                yield from walk(model, where, dict(zip(parts[model][0], mapped)), below, flat or model in drawn)
 
-    return list(walk(top, instance, outer))
+    return list(walk(top, instance, outer, f"{instance}.", False))
 
 
 def write(path, folder):

@@ -31,6 +31,15 @@ Resistor pull-up to vdd_dig failed at slow_cold
    0.5 uA/um, so pol took 5 ns. The compare node is now a push-pull mirror output that swings rail to
    rail, and the inverter on vdd_dig has its threshold set near vdd_dig/2.
 
+pol_sense too slow once its wires were loaded
+   With estimated wire loads on pol_sense (8 fF on pol, 3 fF on the compare node x) the decision took
+   2.06 ns at slow_cold and 2.10 ns at ss and 85 C, against the 2 ns of row pol_decision. The output
+   crossed zero 0.14 ns after the input step, and the rest went on x, which had to fall from vcc to within
+   0.3 V of vee before the sg13_hv inverter's PMOS turned on at vdd_dig = 1.08 V. Wider mirrors and a
+   wider inverter gained under 0.1 ns. The first stage on vdd_dig is now an sg13_hv NMOS against a fixed
+   sg13_hv PMOS load, which trips near the NMOS threshold, followed by two sg13_lv inverters that drive
+   pol. The decision now takes 0.9 to 1.3 ns over the locked corners and the crossed ones.
+
 A control vector named gt
    ngspice reads ``gt`` in a ``.control`` expression as the greater-than operator, so ``wrdata`` gave a
    syntax error. The vector was renamed.

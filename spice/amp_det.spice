@@ -8,10 +8,12 @@ XRc2 inn cm vee rppd w=1u l=38.5u
 * max detector and average
 XQmp vcc inp emax vee npn13G2 Nx=1
 XQmn vcc inn emax vee npn13G2 Nx=1
-XRknee emax eknee vee rppd w=1u l=11.5u $ 3 kohm, puts the dark average 60 mV under the set voltage
-XMmax eknee ib vee vee sg13_hv_nmos w=4u l=2u ng=1 $ 20 uA
-XRavg eknee avg vee rppd w=1u l=25u $ 6.5 kohm
-XCavg avg vee cap_cmim w=7u l=7u $ 74 fF, tau 1 ns with the pair's gate
+* The knee is a large current in a small resistor, because the resistor sits in the path
+* that charges the average. With 3 kohm and more there, vgc took 4 ns to turn loud.
+XRknee emax eknee vee rppd w=1u l=6.15u $ 1.6 kohm, puts the dark average 160 mV under the set voltage
+XMmax eknee ib vee vee sg13_hv_nmos w=16u l=2u ng=2 $ 80 uA
+XRavg eknee avg vee rppd w=1u l=3.85u $ 1 kohm
+XCavg avg vee cap_cmim w=7u l=7u $ 74 fF, tau about 0.7 ns with the pair's gate and the knee
 
 * replica of the detector on the common mode
 XQrp vcc cm set vee npn13G2 Nx=1
@@ -24,20 +26,22 @@ XMpa vee avg tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ sg13_hv table: gm/ID 1
 XMpb steer set tail tail sg13_hv_pmos w=100u l=0.5u ng=10
 
 * steered current into the vgc diode
-XMsd steer steer vee vee sg13_hv_nmos w=4u l=1u ng=1
-XMsm vgc steer vee vee sg13_hv_nmos w=4u l=1u ng=1
-XMfix vgc ib vee vee sg13_hv_nmos w=4u l=2u ng=1 $ 20 uA floor
-XMgc vgc vgc vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 $ 45 to 53 uA quiet, 93 uA loud
+XMsd steer steer vee vee sg13_hv_nmos w=2u l=0.5u ng=1 $ small gates for a fast steer node
+XMsm vgc steer vee vee sg13_hv_nmos w=2u l=0.5u ng=1
+XMfix vgc ib vee vee sg13_hv_nmos w=2u l=2u ng=1 $ 10 uA floor
+XMgc vgc vgc vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 $ 15 to 21 uA quiet, 50 to 53 uA loud
 
 * tail bias
 XMpbs pbias ib vee vee sg13_hv_nmos w=10u l=2u ng=2 $ 50 uA
 XMpbd pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 
 * reset level
-* While rst is high the charging followers push their current into vrst and Qrst
-* turns off, so the holds settle where the followers carry the sink between them.
-* That is 90 to 130 mV below the dark hold over the corners.
-XRcol vcc crst vee rppd w=1u l=3.85u $ 1 kohm, Vce 1.15 V
+* The sink is larger than both quiet limits together, so while rst is high the charging
+* followers sit in their limit and Qrst sets vrst. The holds end the reset 190 to 215 mV
+* below the dark hold, and they are still in limit when the first bit arrives 0.8 ns later.
+* A shallower reset lets the followers leave the limit in the dark (0.6 mA sink: 3.2% at
+* 8 ns and 10 mVpp at tt instead of 1.1%). A deeper one raises the off follower's Vce.
+XRcol vcc crst vee rppd w=1u l=1.54u $ 400 ohm, keeps Qrst out of saturation at 1 mA
 XQrst crst cm vrst vee npn13G2 Nx=1
-XMrs vrst ib vee vee sg13_hv_nmos w=60u l=2u ng=6 $ 300 uA
+XMrs vrst ib vee vee sg13_hv_nmos w=200u l=2u ng=20 $ 1 mA
 .ends amp_det
