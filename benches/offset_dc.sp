@@ -9,7 +9,7 @@ vvdd vdd_dig 0 {vdd_dig}
 ibias vcc ibias 100u
 
 * TIA model in the dark, 50 ohm a side
-vdiff diff 0 dc 0 ac 0
+vdiff diff 0 0
 bsrcp srcp 0 v = vcm + v(diff) / 2
 bsrcn srcn 0 v = vcm - v(diff) / 2
 rsrcp srcp inp 50
@@ -29,7 +29,7 @@ vthalf thalf 0 0
 xdut inp inn outp outn rst ibias t4 t3 t2 t1 t0 thalf pol vcc vdd_dig 0 burst_la
 
 * null current, out of lan and into lap, the direction of a rising code
-itest xdut.lan xdut.lap dc 0 ac 0
+itest xdut.lan xdut.lap dc 0
 
 * load
 rload outp outn 100
@@ -38,10 +38,14 @@ cloadn outn 0 0.2p
 
 * Method
 * The holds follow any DC input difference, so the input cannot be swept at DC. We sweep
-* a differential current at lap/lan instead and find the current that nulls the output.
-* At that null, .ac gives the output's response to the test current near DC and to the
-* input at 625 MHz, the frequency of the trim bench's sine. Their ratio refers the null
-* current to the input. A second null with code 10001 gives the DAC step on the same scale.
+* a differential current at lap/lan instead and find the current that nulls the output,
+* then find it again with code 10001. Their ratio is the offset in trim codes, which is
+* what the search meets and what the offset_range row reads.
+* The offset in mV is that count times the 1.5 mV LSB that the dac_step row holds on the
+* sine null of the trim bench. We do not refer the null current to the input by .ac
+* gains. At the balanced operating point .ac sees none of the limiting stages'
+* self-heating, which adds about 13% to a static offset under the null sine, and each
+* .ac solves its own operating point (two runs of one deck read 0.98 and 1.23 mV a code).
 .control
 save outp outn xdut.lap xdut.lan xdut.lsp xdut.lsn xdut.pkp xdut.pkn xdut.o1p xdut.o1n
 + xdut.xatc.hold_p xdut.xatc.hold_n
@@ -78,29 +82,14 @@ dc itest $&low $&high 20n
 let dout = v(outp) - v(outn)
 meas dc null_step when dout=0 cross=1
 set step_current = $&null_step
-alter vstep dc = 0
 
-* gains at the null
-alter itest dc = $zero_current
-alter @itest[acmag] = 1
-ac lin 1 1 1
-let current_gain = mag(v(outp) - v(outn))
-set current_gain = $&current_gain
-alter @itest[acmag] = 0
-alter @vdiff[acmag] = 1
-ac lin 1 625e6 625e6
-let input_gain = mag(v(outp) - v(outn))
-let gin_la = mag(v(xdut.lap) - v(xdut.lan))
-
-let scale_mv = 1e3 * $current_gain / input_gain
-let offset = -1 * $zero_current * scale_mv
-let lsb = ($zero_current - $step_current) * scale_mv
 let codes = -$zero_current / ($zero_current - $step_current)
-echo "offset_mv = $&offset"
+let offset = 1.5 * codes
+let unit_ua = 1e6 * ($zero_current - $step_current)
 echo "offset_codes = $&codes"
-echo "null current (A) $zero_current, with code 10001 $step_current, scale (mV/A) $&scale_mv"
-echo "DAC step at the input (mV) $&lsb"
-echo "lap - lan at the null (mV) $la_null, input gain to lap at 625 MHz $&gin_la"
+echo "offset_mv = $&offset"
+echo "null current (A) $zero_current, with code 10001 $step_current, one code $&unit_ua uA"
+echo "lap - lan at the null (mV) $la_null"
 .endc
 
 .end

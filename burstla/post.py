@@ -51,9 +51,8 @@ def received_errors(time, out, bits, start, first):
         return measure.errors_at(time, out, bits, start, 0.0, first)
 
 
-def burst_duty(folder):
-    time, waves = read_raw(Path(folder) / "burst_duty.raw")
-    out, bits, start = output(waves), stimuli.sent_bits("burst_duty"), second_start("burst_duty")
+def quiet_figures(time, out, bits, start):
+    """bit_errors and duty_pct of a quiet 1010 burst that starts at `start`, from its 16th bit."""
     print(f"bit_errors = {received_errors(time, out, bits, start, QUIET_FIRST)}")
     try:
         for duty in measure.duty_cycles(time, out, bits, start, QUIET_FIRST):
@@ -61,6 +60,11 @@ def burst_duty(folder):
     except WaveError as error:
         print(f"no duty cycle: {error}")
         print("duty_pct = nan")
+
+
+def burst_duty(folder):
+    time, waves = read_raw(Path(folder) / "burst_duty.raw")
+    quiet_figures(time, output(waves), stimuli.sent_bits("burst_duty"), second_start("burst_duty"))
     table = vce_table(waves)
     print("largest Vce of each npn13G2 (V)")
     for instance, vce in table:

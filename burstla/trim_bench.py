@@ -58,12 +58,10 @@ def top_level(path=ROOT / "spice" / "burst_la.spice"):
     return found[0]
 
 
-def deck(header, netlist, vdd_dig, sweep=False):
-    done, sine, window, stop = timing()
-    half = vdd_dig / 2
-    start_high = START_EDGE - CLOCK_PERIOD / 2
-    lines = [
-        "* ovalo-burst trim search and null",
+def front(title, header, netlist):
+    """Title, the signoff header and netlist, the top level and the supplies."""
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         top_level(),
@@ -74,17 +72,27 @@ def deck(header, netlist, vdd_dig, sweep=False):
         "vvdd vdd_dig 0 {vdd_dig}",
         "ibias vcc ibias 100u",
         "",
-        "* TIA model, dark during the search, then the null sine, 50 ohm a side",
-        f"vsig unit 0 sin(0 1 {SINE_FREQUENCY} {sine} 0 0)",
-        f"bsig diff 0 v = v(unit) * (time < {coarse_window(window) - SINE_SETTLE_PERIODS / SINE_FREQUENCY} "
-        f"? {SINE_AMPLITUDE} : {COARSE_AMPLITUDE})",
+    ]
+
+
+def source(rst="vrst rstsrc 0 0"):
+    """The TIA model around a differential source at node diff, 50 ohm a side, and rst through 50 ohm."""
+    return [
         "bsrcp srcp 0 v = vcm + v(diff) / 2",
         "bsrcn srcn 0 v = vcm - v(diff) / 2",
         "rsrcp srcp inp 50",
         "rsrcn srcn inn 50",
-        "vrst rstsrc 0 0",
+        rst,
         "rrst rstsrc rst 50",
         "",
+    ]
+
+
+def search(vdd_dig):
+    """The tester's clock, reset and trim_start, and sar_trim through d_cosim driving the code pins."""
+    half = vdd_dig / 2
+    start_high = START_EDGE - CLOCK_PERIOD / 2
+    return [
         "* tester",
         f"vclk clk 0 pulse(0 {vdd_dig} {FIRST_EDGE} 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD})",
         f"vreset reset 0 pwl(0 {vdd_dig} 25n {vdd_dig} 25.1n 0)",
@@ -101,15 +109,11 @@ def deck(header, netlist, vdd_dig, sweep=False):
         "aout [ddone dthalf dt4 dt3 dt2 dt1 dt0] [done thalf_d t4_d t3_d t2_d t1_d t0_d] bridge_out",
         f".model bridge_out dac_bridge out_low=0 out_high={vdd_dig} t_rise=100p t_fall=100p",
     ]
-    names = ["thalf", "t4", "t3", "t2", "t1", "t0"]
-    if sweep:
-        # code sweep: a selector that the control section switches from the logic to fixed levels
-        lines += ["vselect select 0 0"] + [f"vsweep_{name} sweep_{name} 0 0" for name in names]
-        lines += [f"bmux_{name} {name}_m 0 v = v(select) > 0.5 ? v(sweep_{name}) : v({name}_d)" for name in names]
-        lines += [f"rdrive_{name} {name}_m {name} 100" for name in names]
-    else:
-        lines += [f"rdrive_{name} {name}_d {name} 100" for name in names]
-    lines += [
+
+
+def device():
+    """The circuit and its output load."""
+    return [
         "",
         "xdut inp inn outp outn rst ibias t4 t3 t2 t1 t0 thalf pol vcc vdd_dig 0 burst_la",
         "",
@@ -118,6 +122,30 @@ def deck(header, netlist, vdd_dig, sweep=False):
         "cloadp outp 0 0.2p",
         "cloadn outn 0 0.2p",
         "",
+    ]
+
+
+def deck(header, netlist, vdd_dig, sweep=False):
+    done, sine, window, stop = timing()
+    lines = front("* ovalo-burst trim search and null", header, netlist)
+    lines += [
+        "* TIA model, dark during the search, then the null sine, 50 ohm a side",
+        f"vsig unit 0 sin(0 1 {SINE_FREQUENCY} {sine} 0 0)",
+        f"bsig diff 0 v = v(unit) * (time < {coarse_window(window) - SINE_SETTLE_PERIODS / SINE_FREQUENCY} "
+        f"? {SINE_AMPLITUDE} : {COARSE_AMPLITUDE})",
+    ]
+    lines += source()
+    lines += search(vdd_dig)
+    names = ["thalf", "t4", "t3", "t2", "t1", "t0"]
+    if sweep:
+        # code sweep: a selector that the control section switches from the logic to fixed levels
+        lines += ["vselect select 0 0"] + [f"vsweep_{name} sweep_{name} 0 0" for name in names]
+        lines += [f"bmux_{name} {name}_m 0 v = v(select) > 0.5 ? v(sweep_{name}) : v({name}_d)" for name in names]
+        lines += [f"rdrive_{name} {name}_m {name} 100" for name in names]
+    else:
+        lines += [f"rdrive_{name} {name}_d {name} 100" for name in names]
+    lines += device()
+    lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -164,39 +192,63 @@ def sweep_best(outputs):
     return max(below, default=0)
 
 
-def run(folder, header, netlist, vdd_dig, sweep=False):
-    """Simulate in folder; returns the log text."""
+def link_library(folder):
+    """Link the d_cosim library into the run folder, where the deck looks for it."""
     if not LIBRARY.is_file():
         raise BenchError(f"{LIBRARY} is missing; build it with make cosim")
-    link = folder / "sar_trim_cosim.so"
+    link = Path(folder) / "sar_trim_cosim.so"
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(LIBRARY)
-    path = folder / "trim.sp"
-    path.write_text(deck(header, netlist, vdd_dig, sweep))
+
+
+def simulate(folder, name, text, minutes=MINUTES):
+    """Write name.sp into folder, run ngspice on it and return the log, which is kept as name.log."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=MINUTES * 60, stdin=subprocess.DEVNULL)
+                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {MINUTES} minutes") from None
+        raise BenchError(f"ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
-    (folder / "trim.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     problem = ERROR.search(log)
     if done.returncode != 0 or problem:
         reason = problem[0].strip() if problem else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed ({reason}); see {folder / 'trim.log'}")
+        raise BenchError(f"ngspice failed ({reason}); see {folder / f'{name}.log'}")
     return log
 
 
-def main():
+def run(folder, header, netlist, vdd_dig, sweep=False):
+    """Simulate in folder; returns the log text."""
+    link_library(folder)
+    return simulate(folder, "trim", deck(header, netlist, vdd_dig, sweep))
+
+
+def signoff_environment():
+    """(header, netlist, folder, vdd_dig) from the variables that signoff sets."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as error:
-        print(f"trim_bench: {error} is not set; run it through signoff", file=sys.stderr)
+        raise BenchError(f"{error} is not set; run it through signoff") from None
+    return header, netlist, folder, float(os.environ.get("SIGNOFF_VDD_DIG", "1.2"))
+
+
+def cpu_time(started):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return f"run time {usage.ru_utime + usage.ru_stime:.1f} s CPU, {time.time() - started:.1f} s wall"
+
+
+def main():
+    try:
+        header, netlist, folder, vdd_dig = signoff_environment()
+    except BenchError as error:
+        print(f"trim_bench: {error}", file=sys.stderr)
         return 2
-    vdd_dig = float(os.environ.get("SIGNOFF_VDD_DIG", "1.2"))
     # make trim-cover sets this to compare the search with a DC sweep of all 32 codes in the same run
     sweep = os.environ.get("BURSTLA_TRIM_SWEEP") == "1"
     started = time.time()
@@ -228,8 +280,7 @@ def main():
 
     print(f"offset_mv = {abs(offset) * 1e3:.4f}")
     print(f"offset_signed_mv = {offset * 1e3:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"run time {usage.ru_utime + usage.ru_stime:.1f} s CPU, {time.time() - started:.1f} s wall")
+    print(cpu_time(started))
     return 0
 
 

@@ -1,14 +1,15 @@
 * trim_dac: (code - 16) x 1.5 mV referred to the input, less half of that with thalf high
 .subckt trim_dac t4 t3 t2 t1 t0 thalf lap lan ib vcc vee
 
-* unit current 0.54 uA (50 uA x 2/185), one instance a unit
-* The followers behind sub_net raise lap/lan to about 570 ohm, and the input reaches lap at a gain of
-* 0.47 at 625 MHz, so 0.54 uA gives 1.5 mV at the input (0.6 mV at lap/lan) rather than 0.75 uA.
+* unit current 2/176 of 50 uA, 0.52 uA at tt in offset_dc, one instance a unit
+* The step is set by the sine null that reads the trim residual. Self-heating in the limiting stages
+* makes a static offset count about 13% more under the null sine than in .ac, so 2/185 gave
+* 1.42 mV a code at tt. 2/176 gives 1.39 to 1.62 mV over the corners (fast_hot to slow_cold).
 * W=2u L=10u: sigma(Vt) 1.6 mV at gm/ID 7.6 gives sigma(I)/I 1.2% (sg13_hv table, L 5u, 0.54 uA/um)
-XMB ib ib vee vee sg13_hv_nmos w=185u l=10u ng=20 $ 92.5 units at 50 uA
+XMB ib ib vee vee sg13_hv_nmos w=176u l=10u ng=20 $ 88 units at 50 uA
 
 * reference branch, 10 uA
-XMR1 nr ib vee vee sg13_hv_nmos w=37u l=10u ng=4 $ 10 uA
+XMR1 nr ib vee vee sg13_hv_nmos w=35.2u l=10u ng=4 $ 10 uA
 XMR2 nr nr vcc vcc sg13_hv_pmos w=12u l=2u ng=2 $ 0.83 uA/um as in bias
 XMR3 vcg nr vcc vcc sg13_hv_pmos w=12u l=2u ng=2 $ 10 uA into the reference stack
 
@@ -87,4 +88,19 @@ XM4M s4 ib vee vee sg13_hv_nmos w=2u l=10u
 XM4N s4 ib vee vee sg13_hv_nmos w=2u l=10u
 XM4O s4 ib vee vee sg13_hv_nmos w=2u l=10u
 XM4P s4 ib vee vee sg13_hv_nmos w=2u l=10u
+
+* est. wire, about 0.15 fF/um of Metal2
+XCw1 lap vee cparasitic c=6f                          $ 40 um from the cascode drains to sub_net
+XCw2 lan vee cparasitic c=6f
+XCw3 vcg vee cparasitic c=5f                          $ across the three cascode gates
+XCw4 cp vee cparasitic c=5f                           $ along the switch row
+XCw5 cn vee cparasitic c=5f
+XCw6 vref vee cparasitic c=5f
+XCw7 s4 vee cparasitic c=10f                          $ over 16 units
+XCw8 s3 vee cparasitic c=5f                           $ over 8 units
+XCw9 s2 vee cparasitic c=3f
+XCw10 s1 vee cparasitic c=2f
+XCw11 s0 vee cparasitic c=1f
+XCw12 sh vee cparasitic c=1f
+XCw13 ib vee cparasitic c=20f                         $ gate line over the unit array
 .ends trim_dac

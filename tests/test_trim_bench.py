@@ -86,3 +86,30 @@ def test_coarse_null_follows_the_fine_one():
     period = 1 / trim_bench.SINE_FREQUENCY
     assert window + trim_bench.NULL_PERIODS * period < coarse - trim_bench.SINE_SETTLE_PERIODS * period + 1e-15
     assert coarse + trim_bench.NULL_PERIODS * period < stop
+
+
+def test_signoff_environment_needs_the_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    with pytest.raises(trim_bench.BenchError, match="SIGNOFF_HEADER"):
+        trim_bench.signoff_environment()
+
+
+def test_missing_library_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim_bench, "LIBRARY", tmp_path / "none.so")
+    with pytest.raises(trim_bench.BenchError, match="make cosim"):
+        trim_bench.link_library(tmp_path)
+
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path):
+    deck = "* bad deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nnot_a_command\n.endc\n.end\n"
+    with pytest.raises(trim_bench.BenchError, match="ngspice failed"):
+        trim_bench.simulate(tmp_path, "bad", deck)
+    assert (tmp_path / "bad.log").is_file()
+
+
+def test_simulate_returns_the_log(tmp_path):
+    deck = "* divider\nr1 a b 1k\nr2 b 0 3k\nv1 a 0 4\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n"
+    log = trim_bench.simulate(tmp_path, "good", deck)
+    assert "vb = 3" in log
