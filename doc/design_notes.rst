@@ -93,9 +93,24 @@ False operating point in the bias block
 
 DAC step too large
    The DAC was first sized for an ideal 500 ohm at lap/lan and a gain of 0.5 from the input, and its step
-   read 2.13 mV at the input. The followers behind sub_net raise lap/lan to about 570 ohm, and the input
+   read 2.13 mV at the input (the step is now set on the sine null, below). The followers behind sub_net raise lap/lan to about 570 ohm, and the input
    reaches lap at a gain of 0.47 at 625 MHz. The unit current went from 0.75 to 0.54 uA, and the 10 uA
    reference mirror was resized with it so that the units keep their 0.4 V of headroom.
+
+DAC step read on two scales
+   offset_dc read 0.95 to 1.01 mV a code at the input and an earlier sine null 1.47 mV. The npn13G2
+   self-heating in the limiting stages makes a static offset count about 13% more under the 625 MHz
+   null sine than at the balanced point that .ac linearises (a transient with self-heating off read
+   1.25 mV against 1.42 mV with it), and each ``ac`` solves its own operating point, so two runs of the
+   same offset_dc deck read 0.98 and 1.23 mV a code. The unit current is now sized on the sine null,
+   which is how row 5 reads the residual (unit 2/176 of 50 uA, 1.39 to 1.62 mV over the corners in
+   bench dac_step), and offset_dc reports the offset before trim in codes from its null-current ratio.
+   On that scale the 40 samples at tt give a mean of 0.69 codes and a sigma of 4.14 codes (6.2 mV),
+   3 sigma from -11.7 to +13.1 codes.
+
+Trimmed burst read a moved code
+   The last decision reaches the DAC pins 1.2 ns after the nominal end of the search, so the first
+   check that the code stays put through the bursts fired on it. The check starts half a clock later.
 
 Trim run too slow
    ``tran 2p`` makes 2 ps ngspice's largest step, so one trim run took over 6 CPU-minutes. With a 20 ps
@@ -157,3 +172,88 @@ Whole circuit
    stimuli are now smooth tanh edges written as B-sources, which set no breakpoints, and both failing runs
    pass with the default options. pol_sense's on side also sat in soft saturation (Vbc = 0.36 V at
    fast_hot), so its level shift went from 0.45 to 0.6 V (24 kohm), with no change to its decision time.
+
+ATC core layout
+---------------
+
+Extracted fingers slowed every run
+   Magic extracts each MOS finger as its own device, which made atc_settle 2.3 to 3.5 times slower on
+   the extracted core (174 to 250 CPU s). ``make layout`` merges the fingers of each MOS back into one
+   device (layout/merge_fingers.py), and both configurations simulate that netlist, which signoff
+   matches against the schematic. thr_err_pct moved by 0.19 points between the two netlists.
+
+Top-metal spacing in the capacitor channel
+   The tabs of the hold units broke TM1.b in the channel between the two capacitor rows until the
+   channel kept 2.6 um on both sides.
+
+The planted fault stopped the layout build
+   ``make layout`` runs the extraction, which refuses a layout whose hold unit is tied to the other
+   detector before LVS can report it, so the fault's build draws the GDS alone.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at the crossings that the specification's supply and
+temperature ranges allow (``make crossed``, benches/crossed/crossed.toml), on the schematic blocks and
+with the detector sizes of the drawn core. Only pol_sense failed, with its new wire loads, before its
+threshold stage was rebuilt (above); the table gives the figures after that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, VCC, temperature, passives
+     - Chain gain (dB), peaking (dB)
+     - pol_sense settling (ns)
+     - DAC zero (uV)
+     - Row 4 at 10 / 600 mVpp (%)
+     - Least readout current (mA)
+   * - ss_hot
+     - ss, 2.375 V, 85 C, wcs
+     - 49.8, 0.37
+     - 1.29 (2.10 before the fix)
+     - 55
+     - 3.3 / 3.9
+     - 0.43
+   * - ff_cold
+     - ff, 2.625 V, -40 C, bcs
+     - 60.8, 0.82
+     - 0.90
+     - 47
+     - 0.2 / 1.4
+     - 0.46
+   * - ff_hot_low
+     - ff, 2.375 V, 85 C, bcs
+     - 48.4, 0.49
+     - 1.07
+     - 65
+     - 3.0 / 3.5
+     - 0.42
+   * - ss_cold_high
+     - ss, 2.625 V, -40 C, wcs
+     - 61.6, 0.62
+     - 1.05
+     - 48
+     - 0.4 / 0.9
+     - 0.50
+   * - tt_wcs
+     - tt, 2.5 V, 27 C, wcs
+     - 55.6, 0.48
+     - 1.09
+     - 57
+     - 0.6 / 1.5
+     - 0.48
+   * - tt_bcs
+     - tt, 2.5 V, 27 C, bcs
+     - 54.3, 0.60
+     - 1.02
+     - 56
+     - 2.1 / 2.9
+     - 0.43
+
+The limits are those of the locked corners' rows: at least 46 dB, at most 1 dB, at most 2 ns, within
+75 uV, at most 15% and at least 0.35 mA. burst_duty also ran at ff_cold and ss_hot (``signoff sim
+benches/crossed/crossed.toml burst_duty --corner ff_cold,ss_hot``, schematic core with the first-cut
+detector): no bit errors, duty from bit 16 at 47.5 to 50.7%, and the largest npn13G2 Vce 1.41 V at
+2.625 V. The 5 mVpp stretch row read 44.0% at ff_cold.
+

@@ -90,11 +90,78 @@ fix, and no limit was eased. The last column names the test or run that covers t
        about a quarter of it exists at bit 16 of a burst, so the trim is then about 1.9 mV wrong.
      - serious
      - The hold-bias sinks are long and at high overdrive (2/20 um), sized for about 1% sigma.
-     - Not covered yet: the burst_duty run with mismatch and the searched code stands in signoff/pending
-       as hold_bias_mismatch.
+     - Rows ``trimmed_data_tt``, ``trimmed_duty_tt`` (5 samples at tt), ``trimmed_data`` and
+       ``trimmed_duty`` (3 samples at each extreme), bench trimmed_burst (case F2).
    * - C3
      - The threshold was read before the readouts, so a readout whose current source collapses at
        600 mVpp would move the real threshold unseen.
      - serious
      - thr_err_pct is taken from v(lap) - v(lan), and the readouts sit at least 0.35 V below vcc.
      - Row ``atc_residual`` and ``readout_current``.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read and simulated once more, and six cases came back. Each is mended or
+listed below, with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The trim step read 0.95 to 1.01 mV a code at the input on offset_dc's DC scale and 1.47 mV on an
+       earlier sine null, against the 1.5 mV LSB.
+     - serious
+     - The unit current is sized on the 625 MHz sine null, which is how row 5 reads the residual
+       (1.39 to 1.62 mV over the corners). offset_dc now reports codes, because its .ac scale moved
+       between runs and misses the npn13G2 self-heating that the sine sees.
+     - Row ``dac_step`` (bench dac_step, every corner, 1.35 to 1.65 mV) and row ``offset_range``.
+   * - F2
+     - No bench received a burst on a mismatched circuit after its own trim, so a dark-state trim
+       that misses the acquisition threshold went unseen.
+     - serious
+     - Bench trimmed_burst searches in the dark through d_cosim, keeps the code, then receives the loud
+       burst, the guard with rst and the quiet preamble in the same run.
+     - Rows ``trimmed_data_tt`` and ``trimmed_duty_tt`` (5 samples at tt), ``trimmed_data`` and
+       ``trimmed_duty`` (3 samples at slow_cold and fast_hot). One tt sample misses the duty limit and
+       is listed in signoff/pending.
+   * - F3
+     - The adaptive charging was idle: at 10 mVpp the follower never reached its 0.45 mA quiet limit
+       after a 110 mV reset, so a fully-on gate did as well as the amplitude detector.
+     - serious
+     - A deeper reset (1 mA sink, the holds end 190 to 215 mV down) keeps the followers in their limit
+       until the first bit, the quiet limit falls to 0.15 to 0.21 mA and the loud one is 0.5 mA, and
+       the average in amp_det is faster.
+     - ``make gate-study`` and its table (doc/gate_study.csv), summarised in the design notes.
+   * - F4
+     - atc_settle read the readout current as a device current, which the extracted netlist renames,
+       and hold_p and hold_n were no nets of atc_core.
+     - moderate
+     - The holds, collectors and readout clamps are nets of atc_core, labelled in its layout, and the
+       readout current is read through a replica clamp driven from the clamp net.
+     - Row ``readout_current`` on the extracted core.
+   * - F5
+     - lvl_shift, sub_net, trim_dac, pol_sense and bias carried no estimated wire loads.
+     - moderate
+     - Every block that stays schematic carries marked estimates. With them pol_sense took 2.06 ns at
+       slow_cold, and its threshold stage was rebuilt.
+     - Every row, rerun; row ``pol_decision``.
+   * - F6
+     - CI took 236 CPU-minutes under load in a clean clone, close to the limit on a 2-core machine.
+     - moderate
+     - atc_settle runs at a 5 ps step (same figures within 0.01 points), the trimmed-burst and trim
+       runs at 100 and 20 ps, the extracted core with its MOS fingers merged.
+     - The README's run-time table.
+   * - X1
+     - The crossings of the specification's ranges (ss at 85 C, ff at -40 C, ff and 85 C at 2.375 V,
+       ss and -40 C at 2.625 V, tt devices with wcs and with bcs passives) were never simulated.
+     - moderate
+     - Each block's shortest bench was run at every crossing (``make crossed``). Only pol_sense failed
+       (2.10 ns at ss and 85 C) and was mended with F5.
+     - ``make crossed``, whose table is in the design notes.
