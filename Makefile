@@ -78,6 +78,6 @@ layout:
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py build/gds/atc_core.gds doc/plots/atc_core_layout.png
 
 # atc_settle and a short burst_duty with the charging gate adaptive or held, at every corner; it rewrites
-# the current circuit's rows of doc/gate_study.csv. About 180 CPU-minutes, three runs at a time.
+# the current circuit's rows of doc/gate_study.csv. About 150 CPU-minutes, three runs at a time.
 gate-study:
 	python3 -m burstla.gate_study --out build/gate --table doc/gate_study.csv --design current

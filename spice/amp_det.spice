@@ -37,8 +37,9 @@ XMpbd pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 
 * reset level
 * The sink is larger than both quiet limits together, so while rst is high the charging
-* followers sit in their limit and Qrst sets vrst. The holds end the reset 190 to 215 mV
-* below the dark hold, and they are still in limit when the first bit arrives 0.8 ns later.
+* followers sit in their limit and Qrst sets vrst. The holds end the reset 170 to 230 mV
+* below the dark hold. They leave the limit close to the first bit, 0.8 ns after rst falls
+* (after it at slow_cold, as it arrives at tt, shortly before it at fast_hot).
 * A shallower reset lets the followers leave the limit in the dark (0.6 mA sink: 3.2% at
 * 8 ns and 10 mVpp at tt instead of 1.1%). A deeper one raises the off follower's Vce.
 XRcol vcc crst vee rppd w=1u l=1.54u $ 400 ohm, keeps Qrst out of saturation at 1 mA
