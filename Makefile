@@ -2,7 +2,7 @@
 
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all check test signoff main tables stimuli probes cosim logic trim-cover crossed layout gate-study
+.PHONY: all check test signoff main tables stimuli probes cosim logic trim-cover crossed layout cpu-time gate-study
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -18,6 +18,13 @@ test:
 signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# CPU time of the last signoff run: ngspice's analysis time of every deck, and the CPU time that each
+# command bench prints
+cpu-time:
+	@find build/signoff \( -name run.log -o -name command.log \) -exec cat {} + | awk \
+	    '/Total analysis time \(seconds\) =/ {total += $$NF} /^run time .* s CPU/ {total += $$3} \
+	     END {if (total == 0) exit 1; printf "%.0f CPU-s, %.1f CPU-minutes\n", total, total / 60}'
 
 # the main job: the quiet burst after a loud one, at tt
 main: cosim

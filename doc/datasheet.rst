@@ -7,9 +7,9 @@ output of a TIA, acquires each burst's decision threshold from the burst's own p
 output into 100 ohm differential. It gives clean data from the 16th preamble bit of a 10 mVpp burst that
 follows a 600 mVpp burst.
 
-Every figure in this datasheet comes from schematic simulations (hand-written SPICE with estimated wire
-loads) of the first cut, run by ``signoff run signoff/burst_la.toml`` unless another run is named. No
-block is drawn yet, and the Verilog-A model is not written yet.
+Every figure in this datasheet names the run that made it. The ATC core is drawn and every bench
+simulates its extracted netlist (C only); the other blocks are hand-written SPICE with estimated wire
+loads. The Verilog-A model is not written yet.
 
 Operation
 ---------
@@ -17,12 +17,13 @@ Operation
 Threshold
    Two identical top-peak detectors follow the input legs. Each charges a 1 pF hold capacitor through an
    npn13G2 follower whose collector current is limited by an sg13_hv PMOS. The amplitude detector (a
-   two-emitter max follower with a 1 ns average, against a replica of the dark level) sets that limit
-   from about 0.45 mA for a quiet burst to about 0.93 mA for a loud one (DC operating points of the
-   ATC core at the three corners, schematic, from its sizing runs). A loud burst therefore charges
-   its holds within a nanosecond, while a quiet one charges them without overshoot. The p hold follows the
-   top of inp and the n hold the top of inn. For a DC-coupled TIA the top of inn is the bottom of inp
-   mirrored, so the difference of the two holds settles to the burst's mid level.
+   two-emitter max follower with a 0.7 ns average, against a replica of the dark level) sets that limit
+   from 0.15 to 0.21 mA for a quiet burst to 0.50 to 0.53 mA for a loud one over the three corners
+   (schematic core, ``make gate-study``). A loud burst therefore charges its holds within a nanosecond,
+   while a quiet one climbs from a deep reset at its current limit and reaches its level with no
+   overshoot. The p hold follows the top of inp and the n hold the top of inn. For a DC-coupled TIA the
+   top of inn is the bottom of inp mirrored, so the difference of the two holds settles to the burst's
+   mid level.
 
 Subtraction
    Each hold is read out by a source follower that matches the level shifter on the signal path. Four
@@ -38,10 +39,10 @@ Limiter
    pol_sense reads the output's sign as a 1.2 V CMOS level for the trim.
 
 Reset
-   rst clears both holds to a level 90 to 130 mV below the dark hold (the ATC core's sizing runs,
-   schematic, before the followers were split into units, which made the reset about 36 mV deeper). It must be high for 5 ns in each
-   guard and must fall 0.8 ns before the next burst's first bit, because every nanosecond of dark between
-   the end of rst and the burst is climb that the holds waste.
+   rst clears both holds to a level 170 to 230 mV below the dark hold, through a 1 mA sink that keeps
+   both followers in their current limit while rst is high (schematic core, ``make gate-study``). It
+   must be high for 5 ns in each guard and must fall 0.8 ns before the next burst's first bit, because
+   every nanosecond of dark between the end of rst and the burst is climb that the holds waste.
 
 Pins
 ----
@@ -135,8 +136,9 @@ Operating conditions
 Performance
 -----------
 
-From ``signoff run signoff/burst_la.toml`` of 2026-12-19 on commit 7a4b1da, schematic. Each value is the
-worst over the run's amplitudes, supplies and mismatch samples at that corner.
+From ``bash .ci/run`` in a clean clone of commit 15ccabb (2026-12-20). The ATC core is simulated from
+its extracted layout and the other blocks from their schematics. Each value is the worst over the run's
+amplitudes, supplies and mismatch samples at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -153,9 +155,9 @@ worst over the run's amplitudes, supplies and mismatch samples at that corner.
      - 0
    * - Duty cycle from bit 16, 10 mVpp after 600 mVpp
      - 45 to 55%
-     - 48.4 to 50.2%
-     - 48.1 to 50.1%
-     - 48.6 to 50.4%
+     - 47.1 to 50.0%
+     - 46.7 to 49.9%
+     - 47.6 to 50.1%
    * - Errors over 127-bit PRBS7, 10 and 600 mVpp
      - 0
      - 0
@@ -168,60 +170,87 @@ worst over the run's amplitudes, supplies and mismatch samples at that corner.
      - 529
    * - 20-80% rise / fall
      - at most 130 ps
-     - 27 / 29
+     - 28 / 30
      - 21 / 22
      - 39 / 43
-   * - Threshold error 8 ns after burst start, 10 and 600 mVpp
+   * - Threshold error 8 ns after burst start, 10 and 600 mVpp, extracted core
      - at most 15%
-     - 6.4%
-     - 5.4%
-     - 8.1%
+     - 2.6%
+     - 1.9%
+     - 4.4%
    * - Offset after trim, 10 mismatch samples
      - at most 1 mV
-     - 0.61
-     - 0.81
-     - 0.77
+     - 0.80
+     - 0.82
+     - 0.63
    * - Supply current at 2.5 V
      - at most 31 mA
-     - 19.6
+     - 20.4
      -
      -
    * - Largest npn13G2 Vce, vcc at 2.625 V
      - at most 1.5 V
-     - 1.34
-     - 1.43
-     - 1.26
+     - 1.39
+     - 1.48
+     - 1.32
    * - Gain from input to output at 625 MHz
      - at least 46 dB
-     - 55.2
-     - 62.1
-     - 49.0
+     - 55.1
+     - 61.9
+     - 48.9
    * - Cherry-Hooper peaking
      - at most 1 dB
      - 0.54
      - 0.61
      - 0.49
+   * - Trim DAC step at the input, 625 MHz sine null
+     - 1.35 to 1.65 mV
+     - 1.50
+     - 1.62
+     - 1.39
+   * - Duty cycle from bit 16 after the circuit's own trim (5, 3, 3 samples)
+     - 45 to 55%
+     - 44.4% (1 of 5 below)
+     - 47.4% (1 of 3 runs stopped)
+     - 45.2%
    * - Duty cycle from bit 16 at 5 mVpp (stretch)
      - 45 to 55%
-     - 45.7 to 50.3%
-     - 45.1 to 50.1%
-     - 46.1 to 50.5%
+     - 43.9%
+     - 43.0%
+     - 44.3%
    * - Input noise to 1 GHz, estimated from .noise (stretch)
      - at most 500 uVrms
-     - 364
-     - 335
-     - 382
+     - 363
+     - 334
+     - 381
+
+The quiet burst's duty cycle is lowest in the first period after bit 16 and reaches 50% about 24
+periods later, because the limiter recovers slowly from the loud burst. That leaves little margin for
+the trim residual, and one of the eleven trimmed samples falls below 45% (signoff/pending).
+
+ATC core layout
+---------------
+
+.. image:: plots/atc_core_layout.png
+   :alt: Layout of the ATC core
+
+The core covers 110.7 x 154.0 um (16,725 um2) and holds 56 devices of the schematic. The eight 0.25 pF
+hold units of the two detectors sit in one common-centroid array (ABBA over BAAB) with a shorted dummy
+at each end of both rows, over a vee plate on Metal5. The charging followers' units alternate between
+the detectors, and each detector's matched pairs (readout source and its mirror, readout follower, hold
+bias sink) sit side by side in one orientation. hold_p and hold_n carry 77 and 79 fF of wiring, with at
+most 2.6 fF to the inputs. The plot is made from the GDS by ``make layout``; DRC, LVS and extraction are
+signoff's own, in the run named above.
 
 Trim
 ----
 
 The residual offset of the threshold and the limiter is trimmed once, on the tester, by a 5-bit current
-DAC at the limiter input, and code 10000 is zero. One code moves v(lap) - v(lan) by about 0.58 mV. Referred
-to the input it is 0.95 to 1.01 mV at tt over the 40 samples of offset_dc, which compares the code's DC
-effect with the input's gain at 625 MHz, against the 1.5 mV that the specification names. An earlier
-build's trim bench read 1.47 mV from the sine null. The two readings differ by the limiter's lower gain at
-DC, where the npn13G2 self-heating acts, and the step is listed as open in signoff/pending. The procedure
-is:
+DAC at the limiter input, and code 10000 is zero. One code shifts the threshold of a 625 MHz sine at the
+input by 1.39 to 1.62 mV over the corners (bench dac_step, which reads the same sine null as the trim
+residual), against the 1.5 mV that the specification names. A DC scale reads about 13% less, because the
+npn13G2 self-heating in the limiting stages acts on a static offset and not on the balanced point that
+.ac linearises, so the DAC is sized on the sine null. The procedure is:
 
 1. Power the part, hold rst low and leave both inputs at the dark level through the TIA's output
    impedance, so that the ATC is active and settled.
@@ -236,19 +265,20 @@ truncates, and the residual is at most half an LSB plus the DAC's nonlinearity. 
 stands 0.32 mVrms of input noise: in the logic bench's noisy pass no in-range search left more than 1 mV.
 
 Offset before trim
-   Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, same sign-off run), the offset that
-   the trim must cancel has a mean of +0.70 mV and a sigma of 4.27 mV referred to the input, with the worst
-   sample at +10.9 mV. In trim codes the 3-sigma spread is -12.4 to +13.8 codes from code 10000, inside the
-   DAC's 16 codes each way. The bench finds the offset as the differential current at lap/lan that nulls
-   the output, and refers it to the input with the output's response to that current at DC and to the
-   input at 625 MHz.
+   Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, the CI run named above), 38 gave
+   a figure: the offset that the trim must cancel has a mean of -0.53 codes and a sigma of 3.67 codes,
+   which is -0.8 mV and 5.5 mV at 1.5 mV a code, and the 3-sigma spread is -11.6 to +10.5 codes from
+   code 10000, inside the DAC's 16 codes each way. In samples 17 and 38 the DC sweep stopped on the
+   charging follower's self-heating model, and they stand in signoff/pending. The bench finds the offset
+   as the differential current at lap/lan that nulls the output, and counts it in codes by the null
+   current of code 10001.
 
 Open items
 ----------
 
 The rows that are not met, and the parts not built yet, are listed in signoff/pending with their best
-figures or reasons. The main ones are the Verilog-A model, the ATC core's layout (row 4 is on the schematic
-until then) and the trim logic's OpenROAD flow.
+figures or reasons. The main ones are the Verilog-A model, the trim logic's OpenROAD flow, the rst
+window and the limiter's slow recovery after a loud burst.
 
 .. image:: plots/burst_duty_tt.png
    :alt: The quiet burst after the loud one at tt: input, lap - lan and output

@@ -105,8 +105,9 @@ DAC step read on two scales
    same offset_dc deck read 0.98 and 1.23 mV a code. The unit current is now sized on the sine null,
    which is how row 5 reads the residual (unit 2/176 of 50 uA, 1.39 to 1.62 mV over the corners in
    bench dac_step), and offset_dc reports the offset before trim in codes from its null-current ratio.
-   On that scale the 40 samples at tt give a mean of 0.69 codes and a sigma of 4.14 codes (6.2 mV),
-   3 sigma from -11.7 to +13.1 codes.
+   On that scale the 40 samples at tt gave a mean of 0.69 codes and a sigma of 4.14 codes (6.2 mV),
+   3 sigma from -11.7 to +13.1 codes (``signoff sim signoff/burst_la.toml offset_dc --samples 40``,
+   schematic core, before the layout).
 
 Trimmed burst read a moved code
    The last decision reaches the DAC pins 1.2 ns after the nominal end of the search, so the first
@@ -172,6 +173,59 @@ Whole circuit
    stimuli are now smooth tanh edges written as B-sources, which set no breakpoints, and both failing runs
    pass with the default options. pol_sense's on side also sat in soft saturation (Vbc = 0.36 V at
    fast_hot), so its level shift went from 0.45 to 0.6 V (24 kohm), with no change to its decision time.
+
+Adaptive charging
+-----------------
+
+Charging limit never bound at 10 mVpp
+   The reset left the holds only 90 to 130 mV below the dark hold, where a follower idling at 1 uA passes
+   50 to 100 uA, far under the 0.45 mA quiet limit. At 10 mVpp the gate setting changed nothing, and a
+   gate held fully on did as well as the amplitude detector (6.43% at 8 ns either way at tt). The quiet
+   limit is now 0.15 to 0.21 mA, the loud one 0.50 to 0.53 mA, and the reset sink (1 mA) is larger than
+   both quiet limits together, so the followers sit in their limit through rst and leave it close to the
+   first bit.
+
+The amplitude detector turned loud in 4 ns
+   The 3 kohm knee and the 6.5 kohm average resistor both sat in the path that charges the average, and
+   the steer and vgc nodes carried large gates, so vgc had hardly moved by the time a loud burst had
+   charged the p hold. The knee is now 80 uA into 1.6 kohm, the average resistor 1 kohm, XMlim and the vgc
+   diode are half as wide and the steer mirror is 2/0.5 um.
+
+A weak replica let the set voltage follow the average
+   Raising the set voltage with a 5 uA replica instead of a larger knee failed, because the pair's gate
+   coupling lifted the set node by 120 mV along with the average. The replica stays at 20 uA.
+
+A smaller reset sink left the followers out of limit
+   With a 0.6 mA sink Qrst carried only about 0.2 mA during rst, the reset ended 45 mV higher and the
+   followers left the limit in the dark, which tripled the 10 mVpp error at 8 ns at tt (1.1 to 3.2%).
+   The sink stays at 1 mA, and the off follower's Vce at slow_cold and 2.625 V rose from 1.43 to 1.45 V.
+
+The recorded study (``make gate-study``, doc/gate_study.csv) runs atc_settle and a shortened
+burst_duty at tt, slow_cold and fast_hot with the gate adaptive, held at its loud level, held at its
+quiet level and held fully on, at 5, 10 and 600 mVpp, on the schematic core. In the first cut a gate
+held loud or fully on was as good at 10 mVpp and better at 600 mVpp. With the current detector every
+held setting is worse than the adaptive gate at 10 or at 600 mVpp at every corner, by the threshold
+error at 2, 4 and 8 ns. The margin is smallest at fast_hot, where the quiet-held gate trails at 600 mVpp
+by 0.13 to 0.44 points. No setting shows overshoot of the hold, so the quiet limit earns its place
+through a deep, current-limited reset and a climb that is still limited when the burst starts, rather
+than by avoiding overshoot. The study's Vce column is empty for the current detector, because the Vce
+probes now follow the extracted core's net names.
+
+Pulse-width distortion of the limiter after a loud burst
+   With the threshold now accurate (the duty cycle at lap/lan is 50.0 to 50.6% from bit 16), the output
+   duty cycle of a 10 mVpp burst after a 600 mVpp one is still 2 to 6 points low at bit 16 and 8 to 30
+   points low at bit 2, and it recovers over about ten preamble periods (burst_duty at tt reads 47.1% at
+   bit 16 and 50.0% 24 periods later). In the first cut the threshold error partly cancelled this. The
+   cause lies in the limiter chain (lvl_shift, ch_stage, cml_drv) and is not found yet. It leaves about
+   3 points of margin for the trim residual at bit 16, and one code moves the duty cycle there by about
+   4.5 points, so one mismatch sample at tt misses row trimmed_duty_tt (listed in signoff/pending). The
+   5 mVpp stretch row also misses at tt and slow_cold (44.9 and 44.2%, first cut 45.7 and 45.1%).
+
+Self-heating stopped a trimmed run at -40 C
+   trimmed_burst at slow_cold, mismatch sample 3, stops with "timestep too small" at the loud burst's first
+   bit after the search, where the npn13G2 self-heating of the p charging follower receives NaN. A 20 ps
+   step failed at the same moment and a 50 ps step passed it, so this is the model's numerics at -40 C
+   and not a setting that can be trusted. The run stays a listed miss.
 
 ATC core layout
 ---------------
