@@ -48,7 +48,10 @@ listed in signoff/pending.
 
 The run is `bash .ci/run` in a clean clone of commit 15ccabb on 2026-12-20 (`signoff run` on
 signoff/atc_core.toml and signoff/burst_la.toml). Each cell gives the worst value over the run's
-amplitudes, supplies and samples at that corner.
+amplitudes, supplies and samples at that corner. That run ended SIGNOFF FAIL only because the planted
+sub_net fault's patch no longer applied and two offset_dc samples were not yet on the pending list. The
+next run, on commit 2de209c with the same circuits, ended SIGNOFF OPEN for both configurations in
+41.5 minutes.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
