@@ -2,20 +2,20 @@
 
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all check test signoff main tables stimuli probes cosim logic trim-cover crossed layout cpu-time gate-study
+.PHONY: all check test signoff main tables stimuli probes cosim model model-records datasheet-plots logic flow trim-cover crossed layout cpu-time gate-study
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: stimuli probes cosim
+all: stimuli probes cosim model
 
 # what CI runs; the tests first, so that a stale generated file in benches/ fails them.
 # The logic bench runs inside signoff run (bench logic_bench); make logic runs it alone.
-check: test cosim layout signoff
+check: test cosim model layout signoff
 
 test:
 	python3 -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim model layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -34,6 +34,7 @@ main: cosim
 # generated inputs of the benches, committed; tests/test_stimuli.py checks that they are current
 stimuli:
 	python3 -m burstla.stimuli benches/stim
+	python3 -m burstla.model_fit benches/stim
 
 probes:
 	python3 -m burstla.netlist spice/burst_la.spice benches/probes
@@ -54,12 +55,36 @@ build/cosim/sar_trim_cosim.so: $(RTL)
 	cd build/cosim && ngspice vlnggen -- -sv --top-module sar_trim_cosim sar_trim_cosim.v sar_trim.sv > vlnggen.log 2>&1
 	test -f $@ || (tail -20 build/cosim/vlnggen.log; exit 1)
 
+# the Verilog-A model, compiled from source; the model bench loads it
+model: build/model/burst_la.osdi
+
+build/model/burst_la.osdi: model/burst_la.va
+	mkdir -p build/model
+	openvaf model/burst_la.va -o $@
+
+# Records on the model, outside CI: it is fitted at each corner by the model bench (the same command as
+# CI), then runs the acquisition sweep from 10 to 600 mVpp and 1,000 bursts of random amplitude at each
+# corner. It writes doc/model_sweep.csv, doc/model_bursts.csv and the sweep's plot; about 50 CPU-minutes.
+model-records: model layout
+	python3 -m burstla.model_records --out build/model_records -j 3
+	python3 -m burstla.datasheet_plots --sweep doc/model_sweep.csv --out doc/plots
+
+# the datasheet's curves and its table of every row from the last sign-off run of burst_la
+datasheet-plots:
+	python3 -m burstla.datasheet_plots --signoff build/signoff/burst_la --out doc/plots
+	python3 -m burstla.datasheet_table --limits signoff/burst_la.limits.toml signoff/burst_la.toml \
+	    --values build/signoff/burst_la/spec/values.csv --out doc/signoff_table.rst
+
 logic: rtl/sar_trim.sv rtl/tb_sar_trim.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tb_sar_trim.vvp rtl/sar_trim.sv rtl/tb_sar_trim.sv
 	vvp -n build/logic/tb_sar_trim.vvp | tee build/logic/tb_sar_trim.log
 	grep -q '^failures = 0$$' build/logic/tb_sar_trim.log
 	grep -q '^unknown_outputs = 0$$' build/logic/tb_sar_trim.log
+
+# the trim logic through the kit's OpenROAD flow alone, as bench logic_flow runs it; about 3 CPU-minutes
+flow:
+	python3 flow/run.py build/flow
 
 # The search must end on the code nearest the chain's null, as a DC sweep of all 32 codes with
 # thalf high finds it, on three mismatch samples at tt and slow_cold. A sample beyond the DAC

@@ -9,15 +9,15 @@ class WaveError(ValueError):
     """A waveform file that is missing, empty or not what a bench wrote."""
 
 
-def read(path):
-    """(time, {name: values}) from a wrdata file written with wr_singlescale and wr_vecnames."""
+def read(path, scale="time"):
+    """(scale, {name: values}) from a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file")
     lines = path.read_text(errors="replace").split("\n")
     names = lines[0].split() if lines else []
-    if len(names) < 2 or names[0].lower() != "time":
-        raise WaveError(f"{path}: the first line must name the columns, starting with time")
+    if len(names) < 2 or names[0].lower() != scale:
+        raise WaveError(f"{path}: the first line must name the columns, starting with {scale}")
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
@@ -25,7 +25,7 @@ def read(path):
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise WaveError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(names)} names")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise WaveError(f"{path}: values that are not finite, or time that runs backwards")
+        raise WaveError(f"{path}: values that are not finite, or a {scale} that runs backwards")
     return data[:, 0], {name.lower(): data[:, column] for column, name in enumerate(names) if column}
 
 

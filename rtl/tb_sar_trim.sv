@@ -11,6 +11,8 @@ module tb_sar_trim;
     localparam int NOISE_UV = 320;
     localparam int MISS_UV = 1000;
     localparam int TIMEOUT_CYCLES = 2000;
+    localparam int BITS = 5;
+    localparam int SYNC_CYCLES = 2;
 
     logic       clk = 1'b0;
     logic       reset = 1'b0;
@@ -85,6 +87,13 @@ module tb_sar_trim;
         end
         timed_out = (done !== 1'b1);
         final_code = code;
+
+        // each bit waits out the pol synchroniser and then takes exactly `votes` samples
+        if (!timed_out && cycles != BITS * (SYNC_CYCLES + int'(votes))) begin
+            failures++;
+            $display("search with %0d votes took %0d clock periods, not %0d", votes, cycles,
+                     BITS * (SYNC_CYCLES + int'(votes)));
+        end
     endtask
 
     task automatic sweep(input int vote_count, input int sigma_uv);
