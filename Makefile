@@ -73,7 +73,8 @@ model-records: model layout
 datasheet-plots:
 	python3 -m burstla.datasheet_plots --signoff build/signoff/burst_la --out doc/plots
 	python3 -m burstla.datasheet_table --limits signoff/burst_la.limits.toml signoff/burst_la.toml \
-	    --values build/signoff/burst_la/spec/values.csv --out doc/signoff_table.rst
+	    --values build/signoff/burst_la/spec/values.csv --out doc/signoff_table.rst \
+	    --model build/signoff/burst_la/spec/model --model-out doc/model_parameters.rst
 
 logic: rtl/sar_trim.sv rtl/tb_sar_trim.sv
 	mkdir -p build/logic

@@ -3,6 +3,10 @@ ovalo-burst offset_dc: input-referred offset before trim, from a DC null at the 
 
 .param vcm={vdd - 0.6}
 
+* A 1 Tohm shunt on every node, a convergence aid: without it two of the 40 tt samples lost DC
+* convergence near the null on a charging follower's self-heating at its 1 uA idle.
+.options rshunt=1e12
+
 * supplies and bias
 vvcc vcc 0 {vdd}
 vvdd vdd_dig 0 {vdd_dig}
@@ -75,10 +79,12 @@ set la_null = $&la_null
 set zero_current = $&null_zero
 
 * null at code 10001
+* Swept down from above the code-10000 null, next to the operating point just solved. Swept up
+* from 4 uA below, one tt sample lost DC convergence on a charging follower's self-heating.
 alter vstep dc = 1
 let low = null_zero - 4e-6
 let high = null_zero + 1e-6
-dc itest $&low $&high 20n
+dc itest $&high $&low -20n
 let dout = v(outp) - v(outn)
 meas dc null_step when dout=0 cross=1
 set step_current = $&null_step

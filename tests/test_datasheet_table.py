@@ -53,3 +53,28 @@ def test_table_lists_every_row(tmp_path):
     text = table.table(table.rows_of([limits]), {"gain": {"tt": [55.1], "fast_hot": [48.9, 50.0]}}, "t")
     assert "* - gain" in text and "at least 46 dB" in text and "- 48.9" in text
     assert "* - noise" in text and "at most 500 uV (stretch)" in text
+
+
+def write_cards(root, card):
+    for corner in table.CORNERS:
+        folder = root / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"model parameters at this corner\n  {card}\nsettle_err_pct = 7.1\n")
+
+
+def test_model_parameters_are_scaled(tmp_path):
+    values = {name: 1.0 for name in table.MODEL_PARAMETERS}
+    values.update(c_hold=1.17e-12, gain=600.0, f_pole=2.5e9)
+    write_cards(tmp_path, ".model atc_model burst_la " + " ".join(f"{key}={value:g}" for key, value in values.items()))
+    text = table.model_table(table.model_cards(tmp_path))
+    assert "   * - c_hold\n     - hold capacitance\n     - pF\n     - 1.17\n" in text
+    assert "   * - gain\n     - limiter gain, input less threshold to output\n     - dB\n     - 55.56\n" in text
+    assert "     - GHz\n     - 2.5\n" in text
+
+
+def test_a_card_short_of_a_parameter_fails(tmp_path):
+    write_cards(tmp_path, ".model atc_model burst_la vbe_1u=0.63")
+    with pytest.raises(table.TableError, match="no "):
+        table.model_cards(tmp_path)
+    with pytest.raises(table.TableError):
+        table.model_cards(tmp_path / "missing")
