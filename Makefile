@@ -2,7 +2,7 @@
 
 RTL := rtl/sar_trim.sv rtl/sar_trim_cosim.sv
 
-.PHONY: all check test signoff main tables stimuli probes cosim model model-records datasheet-plots logic flow trim-cover crossed layout cpu-time gate-study
+.PHONY: all check test signoff main tables stimuli probes cosim model model-records datasheet-plots rst-window logic flow trim-cover crossed layout cpu-time gate-study
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -68,6 +68,12 @@ build/model/burst_la.osdi: model/burst_la.va
 model-records: model layout
 	python3 -m burstla.model_records --out build/model_records -j 3
 	python3 -m burstla.datasheet_plots --sweep doc/model_sweep.csv --out doc/plots
+
+# Rows 1 and 4 with rst falling 0 to 4.8 ns before the first bit and lasting 2.5 to 10 ns, at tt, slow_cold
+# and fast_hot, outside CI; it rewrites doc/rst_window.csv and reuses the runs in build/rst_window whose
+# inputs are unchanged. About 150 CPU-minutes, three runs at a time.
+rst-window: layout
+	python3 -m burstla.rst_window --out build/rst_window --table doc/rst_window.csv
 
 # the datasheet's curves and its table of every row from the last sign-off run of burst_la
 datasheet-plots:

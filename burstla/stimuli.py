@@ -78,6 +78,14 @@ class Sequence:
     second: list
     about: str = ""
     marks: dict = field(default_factory=dict)
+    reset_start: float = RESET_START
+    reset_end: float = RESET_END
+
+    def __post_init__(self):
+        if not self.reset_start > self.reset_end:
+            raise ValueError(f"rst would start {self.reset_start * 1e9:.3f} ns and end {self.reset_end * 1e9:.3f} ns before the burst")
+        if self.reset_start > GUARD or self.reset_end >= FIRST:
+            raise ValueError(f"rst from {self.reset_start * 1e9:.3f} to {self.reset_end * 1e9:.3f} ns before the burst leaves the guard")
 
     @property
     def second_start(self):
@@ -88,7 +96,7 @@ class Sequence:
         return self.second_start + len(self.second) * BIT + 1e-9
 
     def text(self):
-        reset = [(0.0, FIRST - RESET_END), (self.second_start - RESET_START, self.second_start - RESET_END)]
+        reset = [(0.0, FIRST - self.reset_end), (self.second_start - self.reset_start, self.second_start - self.reset_end)]
         marks = {"first_start": FIRST, "second_start": self.second_start, "sim_stop": self.stop, **self.marks}
         return "\n".join([
             f"* {self.about}",
