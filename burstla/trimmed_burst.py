@@ -44,6 +44,10 @@ def stimulus():
 def deck(header, netlist, vdd_dig):
     _, _, _, stop = timing()
     lines = trim_bench.front("* ovalo-burst trimmed burst: search, loud burst, guard, quiet preamble", header, netlist)
+    # Trapezoidal integration: under gear one slow_cold sample stopped at the loud burst's first bit on
+    # a charging follower's self-heating. Both methods gave the same code and duty cycle within 0.02
+    # points on the samples that ran under both.
+    lines += [".options method=trap", ""]
     lines += ["* TIA model, dark during the search, 50 ohm a side", *stimulus(),
               f"bdiff diff 0 v = {LOUD_VPP} * v(stim_first) + {QUIET_VPP} * v(stim_second)"]
     lines += trim_bench.source(rst="brst rstsrc 0 v = {vdd} * v(stim_reset)")
