@@ -8,11 +8,13 @@ ovalo-burst burst_duty: a loud burst, a guard with reset, then a quiet 1010 prea
 .param first_vpp=0.6 second_vpp={vq}
 
 .save v(outp) v(outn) v(inp) v(inn) v(rst) v(pol) v(xdut.lap) v(xdut.lan)
-.options interp
-.tran 5p 160.6n
+* Steps up to 10 ps, and the raw file on a 5 ps grid for the post-processing. linearize does what
+* .options interp did, which writes a garbled file once a step exceeds tstep.
+.tran 5p 160.6n 0 10p
 .control
 set filetype=binary
 run
+linearize
 write burst_duty.raw
 rusage time
 .endc

@@ -24,6 +24,9 @@ SINE_FREQUENCY = 625e6
 SINE_SETTLE_PERIODS = 2
 NULL_PERIODS = 10
 MINUTES = 15
+# The dark search needs no fine step, and the null's edges set their own. Over ten samples at tt and ten
+# at slow_cold a 200 ps limit ended on the same codes as 20 ps and moved the null by under 1 uV.
+MAX_STEP = 200e-12
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"no such command|unable to open|cannot open|undefined parameter|"
@@ -34,14 +37,17 @@ class BenchError(RuntimeError):
     """The run failed or a figure cannot be measured."""
 
 
-def timing():
-    """Times of the search's end, the sine's start, the null window's start and the run's end."""
+def timing(coarse=False):
+    """Times of the search's end, the sine's start, the null window's start and the run's end.
+
+    The run ends after the first null, or after the coarse one when `coarse` is set.
+    """
     cycles_per_bit = 2 + VOTES
     done = START_EDGE + BITS * cycles_per_bit * CLOCK_PERIOD
     sine = done + CLOCK_PERIOD
     window = sine + SINE_SETTLE_PERIODS / SINE_FREQUENCY
-    stop = coarse_window(window) + NULL_PERIODS / SINE_FREQUENCY + 1e-9
-    return done, sine, window, stop
+    last = coarse_window(window) if coarse else window
+    return done, sine, window, last + NULL_PERIODS / SINE_FREQUENCY + 1e-9
 
 
 def coarse_window(window):
@@ -125,8 +131,8 @@ def device():
     ]
 
 
-def deck(header, netlist, vdd_dig, sweep=False):
-    done, sine, window, stop = timing()
+def deck(header, netlist, vdd_dig, sweep=False, coarse=False):
+    done, sine, window, stop = timing(coarse)
     lines = front("* ovalo-burst trim search and null", header, netlist)
     lines += [
         "* TIA model, dark during the search, then the null sine, 50 ohm a side",
@@ -150,7 +156,7 @@ def deck(header, netlist, vdd_dig, sweep=False):
         "set wr_singlescale",
         "set wr_vecnames",
         "save outp outn pol t4 t3 t2 t1 t0 thalf done",
-        f"tran 20p {stop:.4g} 0 20p",
+        f"tran 20p {stop:.4g} 0 {MAX_STEP:.3g}",
         "wrdata trim.txt v(outp) v(outn) v(pol) v(t4) v(t3) v(t2) v(t1) v(t0) v(thalf) v(done)",
     ]
     if sweep:
@@ -221,10 +227,10 @@ def simulate(folder, name, text, minutes=MINUTES):
     return log
 
 
-def run(folder, header, netlist, vdd_dig, sweep=False):
+def run(folder, header, netlist, vdd_dig, sweep=False, coarse=False):
     """Simulate in folder; returns the log text."""
     link_library(folder)
-    return simulate(folder, "trim", deck(header, netlist, vdd_dig, sweep))
+    return simulate(folder, "trim", deck(header, netlist, vdd_dig, sweep, coarse))
 
 
 def signoff_environment():
@@ -272,7 +278,13 @@ def main():
         try:
             offset = null.read_null(folder / "trim.txt", SINE_AMPLITUDE, SINE_FREQUENCY, window, NULL_PERIODS)
         except null.NullError as error:
+            # The first run stops after the fine null, so the search is run again up to the coarse one.
+            # Its deck is the same up to there, so it ends on the same code.
             print(f"the {SINE_AMPLITUDE * 1e3:g} mV null saturates ({error}); the {COARSE_AMPLITUDE * 1e3:g} mV null gives the offset")
+            run(folder, header, netlist, vdd_dig, coarse=True)
+            again, _, _ = read_code(folder / "trim.txt", vdd_dig)
+            if again != code:
+                raise BenchError(f"the run with the coarse null ended on code {again}, the first on {code}")
             offset = null.read_null(folder / "trim.txt", COARSE_AMPLITUDE, SINE_FREQUENCY, coarse_window(window), NULL_PERIODS)
     except (BenchError, wave.WaveError, null.NullError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)

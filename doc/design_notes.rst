@@ -44,6 +44,80 @@ A control vector named gt
    ngspice reads ``gt`` in a ``.control`` expression as the greater-than operator, so ``wrdata`` gave a
    syntax error. The vector was renamed.
 
+Pulse-width distortion of the limiter after a loud burst
+   A 10 mVpp burst after a 600 mVpp one left the limiter with its duty cycle 2.4 to 3.3 points low at
+   bit 16, although lap/lan was already at 50%. The cause was npn13G2 self-heating in the first stage's
+   input pair. Through the 20 ns guard the holds still carry the loud burst's peaks, lap - lan sits at
+   -150 to -175 mV and one side of the pair carries the whole tail current. That side warms, and its Vbe
+   offset decays through the next preamble. With self-heating turned off in every npn13G2 of the limiter
+   the duty cycle at bit 16 read 49.9% at tt, and turning it off in the input pairs alone gave 49.4%.
+
+   The offset lasted because the conducting side sat at 0.67 V of Vce and was built from Nx = 1 units.
+   In ngspice an Nx = 1 device cools with a time constant of 10.4 ns and an Nx = 2 device with 6.0 ns,
+   while Nx = 3 to 8 follow the model card's rth and cth at 5.1 to 5.4 ns. The card gives about 5 ns for
+   every size, so the two smallest sizes behave as if their thermal capacitance could not fall below
+   about 1 pF. After the same one-sided hold, a pair of Nx = 1 units keeps three times the offset of
+   Nx = 2 units 18 ns later.
+
+   ch_stage now puts an Nx = 4 cascode on the input pair, which takes the conducting side down to
+   0.47 V, and builds both pairs from Nx = 2 units, still six and four a side, so the mismatch is unchanged.
+   The cascode leaves no room for the transimpedance pair's Vce at the xa level, so that pair's bases
+   sit 0.45 V lower, behind a 2.8 kohm rppd with a 0.15 mA sink and a 1.4 pF bypass. The cascode also
+   takes the input pair's Miller capacitance off lap/lan and off the first stage's output. We first
+   tried larger units alone (six Nx = 3 a side, no cascode). They removed as much heat, but their Miller
+   load delayed lap/lan by 60 ps at tt and 70 ps at slow_cold, which moved the duty cycle at lap/lan
+   itself, and slow_cold still read 48.6%.
+
+   .. list-table:: Limiter before and after, at tt, slow_cold and fast_hot
+      :header-rows: 1
+
+      * - Figure (bench)
+        - Limit
+        - Before
+        - After
+      * - Duty cycle from bit 16, 10 after 600 mVpp (burst_duty)
+        - 45 to 55%
+        - 47.1, 46.7, 47.6
+        - 49.4, 49.1, 49.8
+      * - Same at 5 mVpp (burst_duty, vq = 0.005)
+        - 45 to 55%
+        - 43.9, 43.0, 44.3
+        - 48.8, 48.4, 49.2
+      * - Gain at 625 MHz (la_ac)
+        - at least 46 dB
+        - 55.1, 61.9, 48.9
+        - 58.6, 66.2, 52.1
+      * - Peaking of either stage (la_ac)
+        - at most 1 dB
+        - 0.54, 0.61, 0.49
+        - 0.27, 0.35, 0.11
+      * - Output swing at 10 mVpp (prbs)
+        - at least 400 mVppd
+        - 530, 520, 531
+        - 527, 517, 530
+      * - 20-80% rise and fall at 10 mVpp (prbs)
+        - at most 130 ps
+        - 28 and 30, 21 and 22, 41 and 44
+        - 25 and 26, 20 and 20, 34 and 37
+      * - Largest Vce at 2.625 V (burst_duty, vdd = 2.625)
+        - at most 1.5 V
+        - 1.39, 1.48, 1.32
+        - 1.39, 1.48, 1.31
+      * - Supply current at tt, 10 and 600 mVpp (prbs)
+        - at most 31 mA
+        - 20.3, 20.4
+        - 21.0, 21.1
+
+   The largest Vce in both columns is in the amplitude detector. In the limiter it is now 1.11 V (the
+   transimpedance pair at slow_cold) and 1.37 V in the driver, and the least is 0.32 V (the second stage's
+   input pair at fast_hot, with its collector held by the cascode). The stages are slower (3.1 to 4.6 GHz
+   each, 4.0 to 6.7 GHz before) and the latency at tt grew from 145 to 184 ps. The trim DAC step read by
+   the sine null moved to 1.43, 1.53 and 1.37 mV (1.50, 1.62 and 1.39 before), because lap/lan now carries
+   more of the 625 MHz sine. The "after" runs are in build/thermal (la_ac, bd_tt, bd_ext, prbs,
+   dac_step_tt and dac_step_ext). The Vce figures come from reruns of the 2.625 V decks with the probe
+   table regenerated for the new netlist (build/thermal/vce), because benches/probes still lists the old
+   one.
+
 Front end
 ---------
 
@@ -161,6 +235,16 @@ Measure results are lost after the next analysis
    A .meas result lives in the plot of its own analysis, so offset_dc copies each one into a ``set``
    variable right after it.
 
+Two offset_dc samples lost DC convergence near the null
+   In tt samples 17 and 38 the third DC sweep (code 10001, from 4 uA below the code-10000 null upward)
+   failed at the null, and the fallback operating point stopped on the p charging follower's
+   self-heating at its 1 uA idle ("The temperature limiting function received NaN"). Three attempts were
+   run on the two decks. A 10 nA step in place of 20 nA failed at the same point. A 1 Tohm shunt on every
+   node (``.options rshunt=1e12``) alone failed both. Sweeping down from 1 uA above the code-10000 null,
+   next to the operating point just solved, passed sample 17 but not 38, and the downward sweep with the
+   shunt passed both. offset_dc now runs that way, and all 40 samples give a figure (3 sigma from -11.7 to
+   +11.1 codes at tt, ``signoff sim ... offset_dc --samples 40``).
+
 Whole circuit
 -------------
 
@@ -211,21 +295,18 @@ through a deep, current-limited reset and a climb that is still limited when the
 than by avoiding overshoot. The study's Vce column is empty for the current detector, because the Vce
 probes now follow the extracted core's net names.
 
-Pulse-width distortion of the limiter after a loud burst
-   With the threshold now accurate (the duty cycle at lap/lan is 50.0 to 50.6% from bit 16), the output
-   duty cycle of a 10 mVpp burst after a 600 mVpp one is still 2 to 6 points low at bit 16 and 8 to 30
-   points low at bit 2, and it recovers over about ten preamble periods (burst_duty at tt reads 47.1% at
-   bit 16 and 50.0% 24 periods later). In the first cut the threshold error partly cancelled this. The
-   cause lies in the limiter chain (lvl_shift, ch_stage, cml_drv) and is not found yet. It leaves about
-   3 points of margin for the trim residual at bit 16, and one code moves the duty cycle there by about
-   4.5 points, so one mismatch sample at tt misses row trimmed_duty_tt (listed in signoff/pending). The
-   5 mVpp stretch row also misses at tt and slow_cold (44.9 and 44.2%, first cut 45.7 and 45.1%).
-
 Self-heating stopped a trimmed run at -40 C
    trimmed_burst at slow_cold, mismatch sample 3, stops with "timestep too small" at the loud burst's first
    bit after the search, where the npn13G2 self-heating of the p charging follower receives NaN. A 20 ps
    step failed at the same moment and a 50 ps step passed it, so this is the model's numerics at -40 C
    and not a setting that can be trusted. The run stays a listed miss.
+   A 1 Tohm shunt on every node (``.options rshunt=1e12``) did not help: the run stopped at 380.1 ns as
+   before. Trapezoidal integration (the configuration uses gear) ran it through, and on sample 1, which
+   runs under both, the two methods gave the same code (13), a duty cycle of 47.40 and 47.38% at bit 16
+   and a latency of 162.4 and 162.6 ps. Under trapezoidal integration tt sample 1 then stopped the same
+   way at the same moment, so neither method can be trusted alone. trimmed_burst now runs under gear and
+   repeats a run that stops with "timestep too small" once under trapezoidal integration, and says so
+   in its log.
 
 ATC core layout
 ---------------
@@ -311,3 +392,104 @@ benches/crossed/crossed.toml burst_duty --corner ff_cold,ss_hot``, schematic cor
 detector): no bit errors, duty from bit 16 at 47.5 to 50.7%, and the largest npn13G2 Vce 1.41 V at
 2.625 V. The 5 mVpp stretch row read 44.0% at ff_cold.
 
+
+CI run time
+-----------
+
+Most of CI's CPU time goes into the whole-circuit transients, and in each of them the largest step
+set the number of timepoints. With no largest step given, ngspice takes tstep as the limit, so
+burst_duty and prbs ran with 5 ps steps throughout (33,000 to 43,000 timepoints). The trim run spent
+80% of its 23,800 timepoints at its 20 ps limit, and 76% of them in the dark settle and the search
+(0 to 350 ns of 409 ns). Where the output switches, the error control takes the step well below either
+limit (13 to 15 ps through the 2 mV null, 6 ps through the 40 mV one), so a larger limit mostly
+removes steps where the circuit sits still. The saved vectors (41 in burst_duty, for the Vce probes)
+cost little next to the solution itself.
+
+The table gives each change, the summed analysis CPU time of the paired runs before and after, and
+how far the figures moved. The limits of the rows were not touched. The runs were made on the circuit
+of the first cut with the extracted core, on a machine shared with other jobs, so the CPU time of
+one run can vary by a third and the iteration counts are the steadier measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - CPU before / after
+     - Figure shift
+     - Runs
+   * - trim
+     - Run ends 1 ns after the 2 mV null. The 40 mV null is only run, as a second run of the whole
+       search, when the 2 mV null saturates.
+     - 134 / 108 s (tt sample 2, 20 ps steps)
+     - None: the waveform up to the end of the null window is the same to the last digit
+     - tt sample 2; the second run checked at tt sample 1 with the fine null forced to saturate
+   * - trim
+     - Largest step 20 to 200 ps
+     - 3227 / 886 s, both changes together
+     - Same code in all 20 runs, offset within 0.9 uV
+     - Ten mismatch samples each at tt and slow_cold
+   * - burst_duty
+     - Largest step 5 to 10 ps, ``linearize`` in place of ``.options interp``
+     - 1673 / 1013 s (105,000 / 67,000 iterations at tt)
+     - Errors the same, duty within 0.09 points, Vce within 1.2 mV, latency within 0.3 ps
+     - tt and slow_cold, each at 2.5 V or 2.375 V, at 2.625 V and at 5 mVpp
+   * - prbs
+     - Largest step 5 to 20 ps, ``linearize`` in place of ``.options interp``
+     - 1535 / 716 s
+     - Errors the same, swing within 0.03 mV, rise and fall within 0.3 ps, supply current within
+       0.001 mA, latency within 1 ps
+     - tt and slow_cold, each at 10 and 600 mVpp
+
+``.options interp`` writes a garbled raw file once a step is longer than tstep (values of hundreds of
+volts, and the time scale ends early), so the decks now call ``linearize`` after the run. It puts
+every vector on the same 5 ps grid by linear interpolation, as interp did, so the post-processing reads
+the same samples.
+
+A 20 ps limit in burst_duty halved its time, but it moved the 5 mVpp stretch row's first duty period
+by 0.18 points at tt (43.86 to 43.69%) and the largest Vce by 1.9 mV at slow_cold. A run with a 2.5 ps
+limit read 43.98%, so that period falls by 0.08 to 0.11 points for each doubling of the step, and the
+bench stays at 10 ps. In the trim bench a 500 ps limit gained nothing over 200 ps (31 against 30 s at
+tt sample 2). The trim clock stays at the datasheet's 50 MHz.
+
+trimmed_burst runs at 100 ps with trapezoidal integration. At 200 ps slow_cold sample 3 read 44.54% at
+bit 16 against 44.55%, in 97 instead of 109 s, but the step also decides which runs complete. At
+100 ps tt sample 1 stops with "timestep too small" at 380.1 ns, on the same npn13G2 of the extracted
+core and at the same moment as slow_cold sample 3 did under gear, and at 200 ps it runs through
+(44.41% at bit 16, against 44.39% under gear at 100 ps). A step that decides whether a run survives is
+not a setting to trust, so trimmed_burst keeps 100 ps.
+
+Model
+-----
+
+The model's first cut settled five times too slowly at 10 mVpp
+   At tt the first fit settled to 15% in 1.73 ns at 10 mVpp against 0.35 ns on the extracted core (model
+   bench, +391%). The model's holds started the climb 29 mV higher than the transistors', because the
+   reset switch puts charge onto each hold as rst falls (a 22 mV step on a 1.17 pF hold), which the
+   model left out. With 10 mV between the legs the followers' exponential charging decides the
+   settling, so a hold that starts closer to its peak gets there later. The model now couples each hold
+   to rst through c_inject, fitted from the step that the hold shows when the dark reset ends (15 fF at
+   tt), and the error fell to 4.8%.
+
+A linear vgc scale gave the steering a negative quiet current
+   The charging limit at the intermediate amplitudes was first scaled linearly in vgc between the 10
+   and 600 mVpp points. XMlim follows the square law, so the scale underestimated the middle, and the
+   tanh fit of the steering came out with a quiet current of -13 uA. The limits are now read through the
+   square law that passes through the two measured points.
+
+The reset switch was read at 2.3 V on its gate
+   The first DC sweep of rst stopped at 2.3 V, short of the 2.5 V that the benches drive, and the fitted
+   on-resistance was 170 ohm instead of 112 ohm. The sweep now reaches 2.65 V and r_on is read at the
+   corner's vcc.
+
+Long burst runs grew with the square of their length
+   A run of 250 bursts took more than ten minutes, against 4 s for 20 bursts, because ngspice searches a
+   PWL source from its first point at every step. The long sequences run as chunks of 25 bursts, each
+   started one burst early so that its first counted burst follows a real one.
+
+The planted limiter fault moves the model's gain
+   tests/faults/ch_feedback_short.patch draws both Cherry-Hooper feedback resistors a tenth as long.
+   The model bench, run at tt on a patched copy with the earlier ch_stage (``signoff sim ... model``),
+   fitted a limiter gain of 33.6 dB instead of 55.6 dB and still met row 7 (7.07%), because the
+   threshold's settling does not pass through the limiter. The row that catches the fault is
+   limiter_gain: on the current ch_stage the patched chain reads 29.9 to 42.9 dB at 625 MHz (at least 46).

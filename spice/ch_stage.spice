@@ -5,42 +5,60 @@
 XM0 ib ib vee vee sg13_hv_nmos w=10u l=1u ng=2        $ hv_table: Vgs 0.96 V at 5 uA/um, l=1u
 XM1 tail1 ib vee vee sg13_hv_nmos w=300u l=1u ng=60   $ 1.5 mA (x30), sits at 0.65 V or more
 XM2 tail2 ib vee vee sg13_hv_nmos w=300u l=1u ng=60   $ 1.5 mA (x30)
+XM3 cas ib vee vee sg13_hv_nmos w=10u l=1u ng=2       $ 50 uA through XR9
+XM4 sa ib vee vee sg13_hv_nmos w=30u l=1u ng=6        $ 0.15 mA (x3)
+XM5 sb ib vee vee sg13_hv_nmos w=30u l=1u ng=6
+
+* cascode bases
+XR9 vcc cas vee rppd w=1u l=7u                        $ 1.9 kohm, cas 0.1 V below vcc
+XC5 cas vee cap_cmim w=14u l=14u                      $ 0.3 pF
 
 * transconductance pair
-* Self-heating lowers the gain below about 30 MHz, and the step counts as peaking
-* against the 1 MHz gain. A large emitter area keeps the step under 0.7 dB.
-* Each side is six separate Nx=1 units rather than one Nx=6 device, because the kit
-* gives every npn13G2 the same 10% area mismatch whatever its Nx. Six units take the
-* pair's offset from 3.7 mV to 1.5 mV (sigma).
-XQ1a xa ip tail1 vee npn13G2 Nx=1                     $ npn_table: fT 130 GHz, Vbe 0.79 V at 0.125 mA a unit
-XQ1b xa ip tail1 vee npn13G2 Nx=1
-XQ1c xa ip tail1 vee npn13G2 Nx=1
-XQ1d xa ip tail1 vee npn13G2 Nx=1
-XQ1e xa ip tail1 vee npn13G2 Nx=1
-XQ1f xa ip tail1 vee npn13G2 Nx=1
-XQ2a xb in tail1 vee npn13G2 Nx=1
-XQ2b xb in tail1 vee npn13G2 Nx=1
-XQ2c xb in tail1 vee npn13G2 Nx=1
-XQ2d xb in tail1 vee npn13G2 Nx=1
-XQ2e xb in tail1 vee npn13G2 Nx=1
-XQ2f xb in tail1 vee npn13G2 Nx=1
-XR1 top1 xa vee rppd w=4u l=3.35u                     $ 235 ohm, 0.35 V at xa when limiting, 4u wide for matching
-XR2 top1 xb vee rppd w=4u l=3.35u
-XR3 vcc top1 vee rppd w=4u l=3.9u                     $ 270 ohm, xa between vcc - 0.8 and vcc - 0.45 V
+* Each side is six separate units rather than one large device, because the kit gives every
+* npn13G2 the same 10% area mismatch whatever its Nx. Six units keep the pair's offset at 1.5 mV
+* (sigma).
+* Through the guard after a loud burst the holds keep the pair fully switched, and the warm side's
+* Vbe offset must be gone by the 16th bit of the next burst. The cascode takes the pair's Vce down
+* to about 0.5 V. The units are Nx=2 because in ngspice an Nx=1 unit cools with a 10 ns time
+* constant and an Nx=2 unit with 6 ns, although the model card gives 5 ns for both.
+XQ1a ca ip tail1 vee npn13G2 Nx=2                     $ fT 76 GHz, Vbe 0.78 V at 0.125 mA a unit
+XQ1b ca ip tail1 vee npn13G2 Nx=2
+XQ1c ca ip tail1 vee npn13G2 Nx=2
+XQ1d ca ip tail1 vee npn13G2 Nx=2
+XQ1e ca ip tail1 vee npn13G2 Nx=2
+XQ1f ca ip tail1 vee npn13G2 Nx=2
+XQ2a cb in tail1 vee npn13G2 Nx=2
+XQ2b cb in tail1 vee npn13G2 Nx=2
+XQ2c cb in tail1 vee npn13G2 Nx=2
+XQ2d cb in tail1 vee npn13G2 Nx=2
+XQ2e cb in tail1 vee npn13G2 Nx=2
+XQ2f cb in tail1 vee npn13G2 Nx=2
+XQ5 xa cas ca vee npn13G2 Nx=4                        $ npn_table: fT 170 GHz, Vbe 0.81 V at 0.75 mA
+XQ6 xb cas cb vee npn13G2 Nx=4
+XR1 vcc xa vee rppd w=4u l=3.62u                      $ 250 ohm, xa between vcc - 0.43 and vcc - 0.09 V when limiting
+XR2 vcc xb vee rppd w=4u l=3.62u
+
+* level shift
+* With the cascode there is no room left for the transimpedance pair's Vce at the xa level, so its
+* bases sit 0.45 V lower, behind a bypassed rppd.
+XR10 xa sa vee rppd w=2u l=21.5u                      $ 2.8 kohm at 0.15 mA, 0.9 dB lost at DC and 0.85 dB at 625 MHz
+XR11 xb sb vee rppd w=2u l=21.5u
+XC6 xa sa cap_cmim w=31u l=31u                        $ 1.4 pF
+XC7 xb sb cap_cmim w=31u l=31u
 
 * transimpedance pair
-XQ3a op xa tail2 vee npn13G2 Nx=1                     $ npn_table: fT 170 GHz, Vbe 0.81 V at 0.19 mA a unit
-XQ3b op xa tail2 vee npn13G2 Nx=1
-XQ3c op xa tail2 vee npn13G2 Nx=1
-XQ3d op xa tail2 vee npn13G2 Nx=1
-XQ4a on xb tail2 vee npn13G2 Nx=1
-XQ4b on xb tail2 vee npn13G2 Nx=1
-XQ4c on xb tail2 vee npn13G2 Nx=1
-XQ4d on xb tail2 vee npn13G2 Nx=1
-XR4 top2 op vee rppd w=2u l=1.55u                     $ 235 ohm, 0.35 V output swing when limiting
-XR5 top2 on vee rppd w=2u l=1.55u
-XR6 vcc top2 vee rppd w=4u l=4.4u                     $ 300 ohm, output between vcc - 0.85 and vcc - 0.5 V
-XR7 op xa vee rppd w=1u l=15u                         $ 4 kohm, 23 dB at fast_hot, 4.4 GHz at slow_cold
+XQ3a op sa tail2 vee npn13G2 Nx=2                     $ fT 107 GHz, Vbe 0.79 V at 0.19 mA a unit, Nx=2 as above
+XQ3b op sa tail2 vee npn13G2 Nx=2
+XQ3c op sa tail2 vee npn13G2 Nx=2
+XQ3d op sa tail2 vee npn13G2 Nx=2
+XQ4a on sb tail2 vee npn13G2 Nx=2
+XQ4b on sb tail2 vee npn13G2 Nx=2
+XQ4c on sb tail2 vee npn13G2 Nx=2
+XQ4d on sb tail2 vee npn13G2 Nx=2
+XR4 top2 op vee rppd w=2u l=1.81u                     $ 270 ohm
+XR5 top2 on vee rppd w=2u l=1.81u
+XR6 vcc top2 vee rppd w=4u l=6.06u                    $ 410 ohm, output between vcc - 0.9 and vcc - 0.48 V when limiting
+XR7 op xa vee rppd w=1u l=15u                         $ 4 kohm, 24.6 dB at fast_hot, 3.1 GHz at slow_cold
 XR8 on xb vee rppd w=1u l=15u
 
 * est. wire
@@ -48,4 +66,8 @@ XC1 xa vee cparasitic c=5f
 XC2 xb vee cparasitic c=5f
 XC3 op vee cparasitic c=8f
 XC4 on vee cparasitic c=8f
+XC8 ca vee cparasitic c=3f                            $ cascode emitters, next to the pair
+XC9 cb vee cparasitic c=3f
+XC10 sa vee cparasitic c=4f
+XC11 sb vee cparasitic c=4f
 .ends ch_stage

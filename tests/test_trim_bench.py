@@ -81,11 +81,86 @@ def test_top_level_needs_the_subcircuit(tmp_path):
 
 
 def test_coarse_null_follows_the_fine_one():
-    _, sine, window, stop = trim_bench.timing()
+    _, sine, window, stop = trim_bench.timing(coarse=True)
     coarse = trim_bench.coarse_window(window)
     period = 1 / trim_bench.SINE_FREQUENCY
     assert window + trim_bench.NULL_PERIODS * period < coarse - trim_bench.SINE_SETTLE_PERIODS * period + 1e-15
     assert coarse + trim_bench.NULL_PERIODS * period < stop
+
+
+def test_first_run_stops_after_the_fine_null():
+    _, _, window, stop = trim_bench.timing()
+    period = 1 / trim_bench.SINE_FREQUENCY
+    assert stop == pytest.approx(window + 10 * period + 1e-9)
+    assert stop < trim_bench.coarse_window(window)
+    assert "tran 20p 3.902e-07 0 2e-10" in trim_bench.deck("h", "n", 1.2).split("\n")
+    assert "tran 20p 4.094e-07 0 2e-10" in trim_bench.deck("h", "n", 1.2, coarse=True).split("\n")
+
+
+def write_null(path, code, high_share, start, stop):
+    """A trim.txt whose output is high for `high_share` of each 625 MHz period from start, or always high."""
+    time = np.arange(start - 1e-9, stop, 2e-12)
+    period = 1 / trim_bench.SINE_FREQUENCY
+    if high_share is None:
+        out = np.full(time.size, 0.3)
+    else:
+        out = np.where(((time - start) / period) % 1 < high_share, 0.3, -0.3)
+    columns = {"v(outp)": 2.0 + out / 2, "v(outn)": 2.0 - out / 2, "v(pol)": np.zeros(time.size)}
+    columns.update({f"v(t{bit})": np.full(time.size, 1.2 * (code >> bit & 1)) for bit in (4, 3, 2, 1, 0)})
+    columns.update({"v(thalf)": np.zeros(time.size), "v(done)": np.full(time.size, 1.2)})
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text("time " + " ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD_DIG", "1.2")
+    monkeypatch.delenv("BURSTLA_TRIM_SWEEP", raising=False)
+    calls = []
+
+    def fake_run(codes, fine_share):
+        def run(folder, header, netlist, vdd_dig, sweep=False, coarse=False):
+            calls.append(coarse)
+            _, _, window, stop = trim_bench.timing(coarse)
+            if coarse:
+                write_null(folder / "trim.txt", codes[1], 0.6, trim_bench.coarse_window(window), stop)
+            else:
+                write_null(folder / "trim.txt", codes[0], fine_share, window, stop)
+            return ""
+        monkeypatch.setattr(trim_bench, "run", run)
+
+    return fake_run, calls
+
+
+def test_fine_null_needs_one_run(bench, capsys):
+    fake_run, calls = bench
+    fake_run((20, 20), 0.4)
+    assert trim_bench.main() == 0
+    out = capsys.readouterr().out
+    assert calls == [False]
+    assert "code = 20" in out
+    assert f"offset_signed_mv = {2 * math.sin(-0.1 * math.pi):.4f}" in out
+
+
+def test_saturated_fine_null_reruns_to_the_coarse_one(bench, capsys):
+    fake_run, calls = bench
+    fake_run((31, 31), None)
+    assert trim_bench.main() == 0
+    out = capsys.readouterr().out
+    assert calls == [False, True]
+    assert "code = 31" in out
+    assert f"offset_signed_mv = {40 * math.sin(0.1 * math.pi):.4f}" in out
+
+
+def test_coarse_run_on_another_code_fails(bench, capsys):
+    fake_run, calls = bench
+    fake_run((31, 30), None)
+    assert trim_bench.main() == 1
+    assert calls == [False, True]
+    assert "ended on code 30" in capsys.readouterr().err
 
 
 def test_signoff_environment_needs_the_header(monkeypatch):
