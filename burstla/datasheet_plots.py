@@ -70,7 +70,7 @@ def read_table(path):
     if not path.is_file():
         raise PlotError(f"{path}: no such table")
     with path.open() as handle:
-        rows = list(csv.DictReader(handle))
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     if not rows:
         raise PlotError(f"{path}: empty table")
     return rows

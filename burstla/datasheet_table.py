@@ -45,7 +45,7 @@ def values_of(paths):
                     value = float(record["value"])
                 except ValueError:
                     raise TableError(f"{path}: {record['value']!r} is not a number") from None
-                corner = record["where"].split()[0].split("#")[0]
+                corner = re.split(r"[\s,#]", record["where"].strip())[0]
                 found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return found
 

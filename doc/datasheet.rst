@@ -7,9 +7,10 @@ output of a TIA, acquires each burst's decision threshold from the burst's own p
 output into 100 ohm differential. It gives clean data from the 16th preamble bit of a 10 mVpp burst that
 follows a 600 mVpp burst.
 
-Every figure in this datasheet names the run that made it. The ATC core is drawn and every bench
-simulates its extracted netlist (C only); the other blocks are hand-written SPICE with estimated wire
-loads. The Verilog-A model is not written yet.
+Every figure in this datasheet names the run that made it and says whether it comes from the model, the
+schematic or an extracted layout. The ATC core is drawn and every bench simulates its extracted netlist
+(C only); the other blocks are hand-written SPICE with estimated wire loads. A continuous-time Verilog-A
+model, fitted to block benches at each corner, carries the records that are too long for transistors.
 
 Operation
 ---------
@@ -34,15 +35,20 @@ Subtraction
    The followers' Vbe and Vgs cancel between the p and n sides, and only mismatch is left for the trim.
 
 Limiter
-   Two Cherry-Hooper stages (3 mA each) and a CML driver (8 mA, 100 ohm rppd loads) give at least 49.0 dB
-   from the input to the output at 625 MHz, so a 10 mVpp burst overdrives the output several times.
+   Two Cherry-Hooper stages (3.35 mA each) and a CML driver (8 mA, 100 ohm rppd loads) give at least
+   52 dB from the input to the output at 625 MHz (la_ac, the CI run named under Performance), so a
+   10 mVpp burst overdrives the output several times. Each stage's input pair is cascoded and built from
+   Nx=2 units, so that the heat that the first stage takes up while the guard holds it fully switched
+   after a loud burst has gone by the 16th bit of the next burst.
    pol_sense reads the output's sign as a 1.2 V CMOS level for the trim.
 
 Reset
    rst clears both holds to a level 170 to 230 mV below the dark hold, through a 1 mA sink that keeps
    both followers in their current limit while rst is high (schematic core, ``make gate-study``). It
-   must be high for 5 ns in each guard and must fall 0.8 ns before the next burst's first bit, because
-   every nanosecond of dark between the end of rst and the burst is climb that the holds waste.
+   is high for 5 ns in each guard and falls 0.8 ns before the next burst's first bit. Once rst falls the
+   holds climb toward the dark level at their limit, so every nanosecond of dark between the end of rst
+   and the burst is climb that the holds waste. The window over which the rows still hold is given
+   under Burst timing.
 
 Pins
 ----
@@ -65,7 +71,7 @@ Pins
    * - rst
      - in
      - 2.5 V CMOS, active high
-     - clears both holds, 5 ns once per guard
+     - clears both holds once per guard, 2.5 to 10 ns long, falling 0.8 to 3.2 ns before the first bit
    * - ibias
      - in
      - 100 uA into the pin, pin at about 1.0 V
@@ -133,100 +139,175 @@ Operating conditions
    * - Guard between bursts
      - 25.6 ns, holding the 5 ns reset
 
+Burst timing
+------------
+
+A burst starts with a 1010 preamble and follows a 25.6 ns guard in which the input is dark. rst is high
+for 5 ns in each guard and falls 0.8 ns before the burst's first bit. The threshold is within 15% of the
+swing 8 ns after the first bit, and the data are clean from the 16th bit.
+
+RST_WINDOW
+
 Performance
 -----------
 
-From ``bash .ci/run`` in a clean clone of commit 15ccabb (2026-12-20). The ATC core is simulated from
-its extracted layout and the other blocks from their schematics. Each value is the worst over the run's
-amplitudes, supplies and mismatch samples at that corner.
+The table is from ``bash .ci/run`` in a clean clone of commit bc3d49a (2026-12-20), which ended SIGNOFF OPEN for both
+configurations in 25 minutes (``make datasheet-plots`` writes it from that run). The ATC core is simulated
+from its extracted layout and the other blocks from their schematics, and row model_settling compares the
+Verilog-A model with them. Each cell is the value nearest its limit over the run's amplitudes, supplies,
+preamble periods and mismatch samples at that corner. A row with one corner runs there alone, the logic
+rows run once, and supply_current is the specification's figure at 2.5 V and the typical corner.
+
+.. include:: signoff_table.rst
+
+Two rows have no figure at slow_cold. In trimmed_burst the second mismatch sample stopped under gear
+at the loud burst's first bit, on a charging follower's self-heating at -40 C. The bench repeated it
+under trapezoidal integration, which ran through with code 17, no bit error and 50.7 to 51.2% from
+bit 16, but signoff voids a run in which a simulation failed, so trimmed_data and trimmed_duty stand in
+signoff/pending. The other two slow_cold samples read 0 errors and 50.5 to 51.5%, and the three fast_hot
+samples 0 errors and 48.5 to 50.5%. The quiet burst's duty cycle is lowest in the first period after
+bit 16 and reaches 50% within a few periods. The drawn core's own configuration reads row 4 at 0.8 to
+4.3% on the extracted core, and signoff holds it open there only because its bench also loads the core
+with schematic blocks (signoff/pending).
+
+.. image:: plots/burst_duty_tt.png
+   :alt: The quiet burst after the loud one at tt: input, lap - lan and output
+
+The plot is drawn by ``python3 -m burstla.plot`` from the burst_duty run at tt of the CI run named above
+(extracted core). The grey line marks the quiet burst's first bit and the red line its 16th.
+
+Trim logic
+----------
+
+sar_trim goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by one script,
+flow/run.py, at the 50 MHz trim clock, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners and a 5% derate on every cell and net delay (bench logic_flow, the CI run named above). It has 199
+cells after synthesis, 30 of them flip-flops, and routes on a 107 um square with no routing, antenna,
+electrical or DRC violation. The kit's density rules (15 findings) are left to the chip's fill, because
+the flow has no Activ or GatPoly fill for a block this small, and the script prints them apart.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-   * - Bit errors from bit 16, 10 mVpp after 600 mVpp
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Duty cycle from bit 16, 10 mVpp after 600 mVpp
-     - 45 to 55%
-     - 47.1 to 50.0%
-     - 46.7 to 49.9%
-     - 47.6 to 50.1%
-   * - Errors over 127-bit PRBS7, 10 and 600 mVpp
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Output swing
-     - at least 400 mVppd
-     - 529
-     - 520
-     - 529
-   * - 20-80% rise / fall
-     - at most 130 ps
-     - 28 / 30
-     - 21 / 22
-     - 39 / 43
-   * - Threshold error 8 ns after burst start, 10 and 600 mVpp, extracted core
-     - at most 15%
-     - 2.6%
-     - 1.9%
-     - 4.4%
-   * - Offset after trim, 10 mismatch samples
-     - at most 1 mV
-     - 0.80
-     - 0.82
-     - 0.63
-   * - Supply current at 2.5 V
-     - at most 31 mA
-     - 20.4
-     -
-     -
-   * - Largest npn13G2 Vce, vcc at 2.625 V
-     - at most 1.5 V
-     - 1.39
-     - 1.48
-     - 1.32
-   * - Gain from input to output at 625 MHz
-     - at least 46 dB
-     - 55.1
-     - 61.9
-     - 48.9
-   * - Cherry-Hooper peaking
-     - at most 1 dB
-     - 0.54
-     - 0.61
-     - 0.49
-   * - Trim DAC step at the input, 625 MHz sine null
-     - 1.35 to 1.65 mV
-     - 1.50
-     - 1.62
-     - 1.39
-   * - Duty cycle from bit 16 after the circuit's own trim (5, 3, 3 samples)
-     - 45 to 55%
-     - 44.4% (1 of 5 below)
-     - 47.4% (1 of 3 runs stopped)
-     - 45.2%
-   * - Duty cycle from bit 16 at 5 mVpp (stretch)
-     - 45 to 55%
-     - 43.9%
-     - 43.0%
-     - 44.3%
-   * - Input noise to 1 GHz, estimated from .noise (stretch)
-     - at most 500 uVrms
-     - 363
-     - 334
-     - 381
+   * - Check
+     - slow
+     - fast
+   * - Worst setup slack
+     - 3.72 ns
+     - 3.89 ns
+   * - Worst hold slack
+     - 0.34 ns
+     - 0.11 ns
 
-The quiet burst's duty cycle is lowest in the first period after bit 16 and reaches 50% about 24
-periods later, because the limiter recovers slowly from the loud burst. That leaves little margin for
-the trim residual, and one of the eleven trimmed samples falls below 45% (signoff/pending).
+The setup figure is the 4 ns bound on the asynchronous pol input into its synchroniser. The clocked
+paths keep 13.3 ns. The self-checking bench (bench logic_bench, Icarus) ran 962 searches over offsets of
+-24 to +24 mV with no failed check and no unknown output after reset, and with 63 votes and 0.32 mVrms
+of noise none of the 473 in-range searches left more than 1 mV.
+
+Model
+-----
+
+model/burst_la.va is a continuous-time Verilog-A model of the ATC and the limiter, compiled by OpenVAF
+(``make model``). It has no event or delay operators, only ddt, exp, tanh and smooth limits. Each hold
+obeys
+
+   C dv(hold)/dt = I(v(in) - v(hold)) - I_sink + (vrst - v(hold)) g(rst) + C_inj d(rst)/dt
+
+where the follower's current I rises as 1 uA exp((v(in) - v(hold) - Vbe1) / nVt) and is held under the
+charging limit by a smooth minimum, g(rst) is the reset switch's conductance (1/r_on when rst is high,
+turning off around rst_on), vrst sits reset_drop below the input common mode, and C_inj stands for the
+charge that the switch puts on the hold as rst falls. The amplitude detector rectifies the input as
+Vt ln cosh(d / 2Vt), averages it with one time constant for a rising and another for a falling amplitude,
+and steers the charging limit between i_quiet and i_loud along a tanh of the average. The limiter is a
+gain on the input less the threshold v(hold_p) - v(hold_n), a tanh limit and two equal poles.
+
+The model bench (bench model, every corner) fits every parameter from three decks in benches/model,
+run on the transistor netlists at that corner. hold.sp pulls a DC current from the p hold (the
+follower's Vbe against current), drives a current pulse into it and watches the droop after it (hold
+capacitance and sink), and sweeps rst at DC (the switch). acquire.sp runs 1010 preambles at 10, 600, 0,
+25, 50, 100 and 200 mVpp with resets inside them (the charging limits from the hold's slope, the steering
+from vgc, the reset level and the injection step). limiter.sp runs the whole signal path at AC and, with
+the holds in reset, at DC (gain at 625 MHz, bandwidth and limiting level). The bench then runs the model
+and the transistor atc_settle on the same sequence at 10 and 600 mVpp and compares the time after the
+first bit at which the threshold error enters the 15% band for good, read from the held difference on
+both. The table and the plot below are from the model bench of the CI run named under Performance.
+
+.. include:: model_parameters.rst
+
+.. image:: plots/threshold_settling_tt.png
+   :alt: Threshold error against time at 10 and 600 mVpp, extracted core and model
+
+.. list-table:: Settling to 15% of the swing after the first bit
+   :header-rows: 1
+
+   * - Corner
+     - 10 mVpp, model / extracted core
+     - 600 mVpp, model / extracted core
+     - Worst difference (row 7, at most 25%)
+   * - tt
+     - 0.336 / 0.353 ns
+     - 2.010 / 1.873 ns
+     - 7.3%
+   * - slow_cold
+     - 1.004 / 1.105 ns
+     - 2.116 / 1.800 ns
+     - 17.5%
+   * - fast_hot
+     - 0.422 / 0.501 ns
+     - 1.932 / 1.978 ns
+     - 15.7%
+
+The model is slowest against the transistors at 600 mVpp at slow_cold, where the real charging limit
+falls as the hold climbs and the series PMOS leaves saturation, while the model's limit stays at the
+value read over a 300 ps window early in the climb.
+
+Acquisition sweep
+   ``make model-records`` fits the model at each corner through the model bench and runs it over 12
+   amplitudes from 10 to 600 mVpp, each after a burst at 10 and at 600 mVpp, and reads the largest
+   threshold error over the preamble periods that start 4, 8 and 12.8 ns after the first bit
+   (doc/model_sweep.csv). The extracted core's points come from the transistor runs of the same model
+   bench. The recorded tables were made by ``python3 -m burstla.model_records --fitted
+   build/signoff/burst_la`` in the clone of the CI run named under Performance, so they use that run's
+   fits rather than fitting again.
+
+.. image:: plots/acquisition_sweep.png
+   :alt: Largest threshold error against amplitude at 4, 8 and 12.8 ns, model and extracted core
+
+At every corner the model's largest error stays within 5.4% at 4 ns, 3.4% at 8 ns and 2.3% at 12.8 ns
+over the whole range, and the burst before (10 or 600 mVpp) makes no difference, because the reset
+clears it. The extracted core reads 3.4 to 7.3% at 4 ns, 2.4 to 4.8% at 8 ns and 2.1 to 3.9% at 12.8 ns
+at 10 and 600 mVpp. The model's error is mostly the holds' ripple between peaks. It has no offset between the two holds,
+which the extracted core has from its layout, so it reads a little lower than the core.
+
+Long burst sequences
+   The same target runs 1,000 bursts at each corner, their amplitudes drawn log-uniform between 10 and
+   600 mVpp with a fixed seed, each burst a 32-bit 1010 preamble and 32 bits of PRBS7 after a 25.6 ns
+   guard with its 5 ns reset (doc/model_bursts.csv). It counts the bursts whose output, sampled at the
+   bit centres from bit 16, carries an error, and the largest threshold error over the period from
+   bit 16.
+
+.. list-table:: 1,000 bursts at each corner, model
+   :header-rows: 1
+
+   * - Corner
+     - Bursts with a bit error from bit 16
+     - Largest threshold error over the period from bit 16
+     - That burst, and the one before it
+   * - tt
+     - 0
+     - -1.8%
+     - 202 mVpp after 21 mVpp
+   * - slow_cold
+     - 0
+     - +1.8%
+     - 10 mVpp after 439 mVpp
+   * - fast_hot
+     - 0
+     - -2.2%
+     - 11 mVpp after 132 mVpp
+
+No burst carried an error, and the threshold error at bit 16 stayed within 2.2% of the swing, so in the
+model the acquisition does not depend on the burst before.
 
 ATC core layout
 ---------------
@@ -247,41 +328,71 @@ Trim
 
 The residual offset of the threshold and the limiter is trimmed once, on the tester, by a 5-bit current
 DAC at the limiter input, and code 10000 is zero. One code shifts the threshold of a 625 MHz sine at the
-input by 1.39 to 1.62 mV over the corners (bench dac_step, which reads the same sine null as the trim
+input by 1.37 to 1.53 mV over the corners (bench dac_step, which reads the same sine null as the trim
 residual), against the 1.5 mV that the specification names. A DC scale reads about 13% less, because the
 npn13G2 self-heating in the limiting stages acts on a static offset and not on the balanced point that
-.ac linearises, so the DAC is sized on the sine null. The procedure is:
+.ac linearises, so the DAC is sized on the sine null.
 
-1. Power the part, hold rst low and leave both inputs at the dark level through the TIA's output
-   impedance, so that the ATC is active and settled.
-2. Assert reset, set votes to 63, start the 50 MHz trim clock and release reset.
-3. Pulse trim_start. The search sets thalf, tries the five bits from the MSB down and keeps each bit
-   while the majority of pol samples says the output is still low. It clears thalf at the end and
-   raises done after about 5 x (2 + votes) clock periods (6.5 us with 63 votes).
-4. Read code[4:0] and store it in the part's trim register, or keep the search's output applied.
+The search runs with the ATC active, so it cancels the offset of the threshold path as the part will
+use it. The tester procedure is:
+
+1. Power the part at its operating supply and temperature. Hold rst low, and short the two inputs
+   together through the TIA's output impedance (50 ohm per side) at the dark level, so that both holds
+   sit at the dark peak and the ATC is settled. The trim bench starts from the DC operating point and
+   releases reset 25 ns later, so it does not show how long a part needs after power-up.
+2. Assert reset (the code goes to 10000 and done to 0), set votes[5:0] to 63, start the 50 MHz trim
+   clock and release reset.
+3. Pulse trim_start high for one clock period. The search sets thalf, tries the five bits from the MSB
+   down and keeps each bit while the majority of pol samples says the output is still low. Each bit
+   takes 2 + votes clock periods, 2 for the pol synchroniser and one for each vote.
+4. done rises exactly 5 x (2 + votes) clock periods after the search starts: 325 periods, 6.5 us, with
+   63 votes (the logic bench checks this count for 1 and 63 votes). thalf falls with it.
+5. Read back code[4:0]. It is the trim code, which the tester stores in the part's trim register or
+   leaves applied. A search that ends on 00000 or 11111 marks a part whose offset lies outside the
+   DAC's range.
+
+.. list-table:: Trim timing
+   :header-rows: 1
+
+   * - Step
+     - Clock periods at 50 MHz
+     - Time with 63 votes
+   * - Reset to trim_start
+     - at least 1
+     - 20 ns
+   * - Each bit
+     - 2 + votes
+     - 1.3 us
+   * - trim_start to done
+     - 5 x (2 + votes)
+     - 6.5 us
 
 thalf takes half an LSB off the correction during the search, so the kept code rounds rather than
 truncates, and the residual is at most half an LSB plus the DAC's nonlinearity. With 63 votes the search
 stands 0.32 mVrms of input noise: in the logic bench's noisy pass no in-range search left more than 1 mV.
+In CI the search runs on transistors through d_cosim with one vote, because the simulated circuit is
+silent (bench trim, 10 fixed-seed samples at each corner).
+
+.. image:: plots/trim_residual.png
+   :alt: Offset after trim for each mismatch sample at each corner
+
+After the search the offset at the input is at most 0.54, 0.71 and 0.68 mV at tt, slow_cold and
+fast_hot over the ten samples of each (bench trim, the CI run named above, row trim_residual).
 
 Offset before trim
-   Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, the CI run named above), 38 gave
-   a figure: the offset that the trim must cancel has a mean of -0.53 codes and a sigma of 3.67 codes,
-   which is -0.8 mV and 5.5 mV at 1.5 mV a code, and the 3-sigma spread is -11.6 to +10.5 codes from
-   code 10000, inside the DAC's 16 codes each way. In samples 17 and 38 the DC sweep stopped on the
-   charging follower's self-heating model, and they stand in signoff/pending. The bench finds the offset
-   as the differential current at lap/lan that nulls the output, and counts it in codes by the null
-   current of code 10001.
+   Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, the CI run named above) the offset
+   that the trim must cancel has a mean of +0.61 codes and a sigma of 4.45 codes, which is +0.9 mV and
+   6.7 mV at the input at 1.5 mV a code. Its 3-sigma spread is -12.7 to +14.0 codes from code 10000,
+   inside the DAC's 16 codes each way (row offset_range). The bench finds the offset as the differential
+   current at lap/lan that nulls the output, and counts it in codes by the null current of code 10001.
+
+.. image:: plots/offset_before_trim.png
+   :alt: Histogram of the offset before trim over 40 DC runs at tt
 
 Open items
 ----------
 
-The rows that are not met, and the parts not built yet, are listed in signoff/pending with their best
-figures or reasons. The main ones are the Verilog-A model, the trim logic's OpenROAD flow, the rst
-window and the limiter's slow recovery after a loud burst.
-
-.. image:: plots/burst_duty_tt.png
-   :alt: The quiet burst after the loud one at tt: input, lap - lan and output
-
-The plot is from ``make main`` (burst_duty at tt, schematic) on the commit named in its title. The grey
-line marks the quiet burst's first bit and the red line its 16th.
+signoff/pending lists what is not met, with its best figure. Two rows remain there: trimmed_data and
+trimmed_duty at slow_cold, where one mismatch sample's run is voided because its first simulation stopped
+on the npn13G2 self-heating model (see Performance), and row 4 in the drawn core's own configuration,
+which signoff cannot judge there while the core's loads stay schematic.

@@ -113,10 +113,16 @@ Pulse-width distortion of the limiter after a loud burst
    input pair at fast_hot, with its collector held by the cascode). The stages are slower (3.1 to 4.6 GHz
    each, 4.0 to 6.7 GHz before) and the latency at tt grew from 145 to 184 ps. The trim DAC step read by
    the sine null moved to 1.43, 1.53 and 1.37 mV (1.50, 1.62 and 1.39 before), because lap/lan now carries
-   more of the 625 MHz sine. The "after" runs are in build/thermal (la_ac, bd_tt, bd_ext, prbs,
-   dac_step_tt and dac_step_ext). The Vce figures come from reruns of the 2.625 V decks with the probe
-   table regenerated for the new netlist (build/thermal/vce), because benches/probes still lists the old
-   one.
+   more of the 625 MHz sine. The offset before trim grew, mostly from the mismatch of the level-shift
+   sinks. offset_dc at tt puts its 3 sigma limits at -12.7 and +14.0 codes (within 15, against -11.6 and
+   +10.5 before), and lap - lan at the null has a sigma of 1.99 mV (1.69 mV before). Sinks four times larger
+   took a single stage's offset from 2.0 back to 1.8 mV sigma, but they cost 0.24 points of duty cycle at
+   slow_cold (48.9%), so they were not kept.
+
+   The "after" runs are in build/thermal (la_ac, bd_tt, bd_ext, prbs, dac_step_tt, dac_step_ext and
+   offset_dc). burst_duty and prbs ran there with their 10 and 20 ps step limits, and with 5 ps in the
+   "before" runs. The Vce figures come from reruns of the 2.625 V decks with the probe table regenerated
+   for this netlist (build/thermal/vce).
 
 Front end
 ---------
@@ -306,7 +312,10 @@ Self-heating stopped a trimmed run at -40 C
    and a latency of 162.4 and 162.6 ps. Under trapezoidal integration tt sample 1 then stopped the same
    way at the same moment, so neither method can be trusted alone. trimmed_burst now runs under gear and
    repeats a run that stops with "timestep too small" once under trapezoidal integration, and says so
-   in its log.
+   in its log. In the CI run of bc3d49a slow_cold sample 2 stopped under gear and its repeat ran through
+   (code 17, no bit error, 50.7% from bit 16), but signoff voids a run in which any simulation failed,
+   so trimmed_data and trimmed_duty stay listed misses with that figure. The shunt, trapezoidal
+   integration alone and the repeat are the three recorded attempts.
 
 ATC core layout
 ---------------

@@ -78,3 +78,11 @@ def test_a_card_short_of_a_parameter_fails(tmp_path):
         table.model_cards(tmp_path)
     with pytest.raises(table.TableError):
         table.model_cards(tmp_path / "missing")
+
+
+def test_a_statistic_row_names_its_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "offset_range,\"tt, 3sigma of 40 samples\",-12.7,codes,schematic\n"
+                    "offset_range,\"tt, 3sigma of 40 samples\",13.9,codes,schematic\n")
+    assert table.values_of([path]) == {"offset_range": {"tt": [-12.7, 13.9]}}

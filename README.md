@@ -36,52 +36,56 @@ each detector sit side by side in one orientation. signoff finds no DRC error, m
 schematic and extracts its capacitance, and every bench simulates the extracted core.
 
 ![ATC core layout](doc/plots/atc_core_layout.png)
-The datasheet (doc/datasheet.rst) describes the blocks, pins, burst timing and trim procedure, and
+The datasheet (doc/datasheet.rst) describes the blocks, pins, burst timing, trim procedure and model, and
 doc/design_review.rst and doc/design_notes.rst keep the review cases and the design failures met so far.
 
 ## Results
 
 The ATC core's figures are from its extracted layout (C only, MOS fingers merged); every other block is
 hand-written SPICE with estimated wire loads. The corners are tt (2.5 V, 27 C), slow_cold (ss, 2.375 V,
--40 C, wcs passives and HBT) and fast_hot (ff, 2.625 V, 85 C, bcs). What is not met or not built yet is
+-40 C, wcs passives and HBT) and fast_hot (ff, 2.625 V, 85 C, bcs). What is not met is
 listed in signoff/pending.
 
-The run is `bash .ci/run` in a clean clone of commit 15ccabb on 2026-12-20 (`signoff run` on
-signoff/atc_core.toml and signoff/burst_la.toml). Each cell gives the worst value over the run's
-amplitudes, supplies and samples at that corner. That run ended SIGNOFF FAIL only because the planted
-sub_net fault's patch no longer applied and two offset_dc samples were not yet on the pending list. The
-next run, on commit 2de209c with the same circuits, ended SIGNOFF OPEN for both configurations in
-41.5 minutes.
+The run is `bash .ci/run` in a clean clone of commit bc3d49a on 2026-12-20 (`signoff run` on
+signoff/atc_core.toml and signoff/burst_la.toml). Both configurations ended SIGNOFF OPEN in 25 minutes, and
+every planted fault was caught: the layout fault by LVS, the sub_net fault by main_data_tt, the ch_stage
+fault by limiter_gain and the sar_trim fault by the logic bench. Each cell gives the value nearest its
+limit over the run's amplitudes, supplies, periods and samples at that corner. doc/datasheet.rst has the
+table of every row, generated from the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Main function: bit errors from bit 16 of 10 mVpp after 600 mVpp | 0 | 0 | 0 | 0 |
-| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 47.1% | 46.7% | 47.6% |
+| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 49.4% | 49.1% | 50.3% |
 | 2: errors over 127-bit PRBS7, 10 and 600 mVpp | 0 | 0 | 0 | 0 |
-| 3: output swing | at least 400 mVppd | 529 | 520 | 530 |
-| 3: 20-80% rise / fall | at most 130 ps | 28 / 30 | 21 / 22 | 39 / 43 |
-| 4: threshold error 8 ns after burst start, extracted core | at most 15% | 2.6% | 1.9% | 4.4% |
-| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.80 | 0.82 | 0.63 |
-| 6: supply current at 2.5 V | at most 31 mA | 20.4 | | |
-| 7: model against transistors | within 25% | not built | | |
-| npn13G2 Vce at 2.625 V | at most 1.5 V | 1.39 | 1.48 | 1.32 |
-| Cherry-Hooper peaking | at most 1 dB | 0.54 | 0.61 | 0.49 |
-| Trim DAC step at the input, 625 MHz sine null | 1.35 to 1.65 mV | 1.50 | 1.62 | 1.39 |
-| Main function after the circuit's own trim (5, 3 and 3 samples) | 0 errors, 45 to 55% | 0, 44.4% (1 of 5 missed) | 0, 47.4% (1 of 3 runs stopped) | 0, 45.2% |
-| Stretch: row 1 at 5 mVpp | 45 to 55% | 43.9% | 43.0% | 44.3% |
-| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 363 | 334 | 381 |
+| 3: output swing | at least 400 mVppd | 527 | 517 | 528 |
+| 3: 20-80% rise / fall | at most 130 ps | 25 / 26 | 20 / 20 | 34 / 37 |
+| 4: threshold error 8 ns after burst start, extracted core | at most 15% | 2.6% | 2.1% | 4.3% |
+| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.54 | 0.71 | 0.68 |
+| 6: supply current at 2.5 V | at most 31 mA | 21.1 | | |
+| 7: model's settling time against the transistors' | within 25% | 7.3% | 17.5% | 15.7% |
+| npn13G2 Vce at 2.625 V | at most 1.5 V | 1.39 | 1.48 | 1.31 |
+| Cherry-Hooper peaking | at most 1 dB | 0.27 | 0.35 | 0.11 |
+| Trim DAC step at the input, 625 MHz sine null | 1.35 to 1.65 mV | 1.43 | 1.53 | 1.37 |
+| Main function after the circuit's own trim (5, 3 and 3 samples) | 0 errors, 45 to 55% | 0, 47.5% | 1 of 3 runs voided | 0, 48.5% |
+| Trim logic: violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, at least 0 | 0, 3.72 ns, 0.11 ns | | |
+| Stretch: row 1 at 5 mVpp | 45 to 55% | 48.8% | 48.4% | 49.2% |
+| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 366 | 334 | 388 |
 
-The project's own rows hold too: the chain gain at 625 MHz is 55.1, 61.9 and 48.9 dB (at least 46),
-pol_sense settles in 1.05, 1.29 and 0.99 ns (at most 2), the DAC's zero is 57, 30 and 65 uV at lap/lan
-(within 75), the least readout current is 0.46, 0.50 and 0.42 mA (at least 0.35), and an rppd gives 4kTR
-in .noise. The offset before trim (offset_dc, 40 samples at tt) gave no figure in two samples, whose DC
-sweep stopped on the charging follower's self-heating; the other 38 give a mean of -0.53 codes and
-3 sigma from -11.6 to +10.5 codes (within 15). In the drawn core's own configuration DRC, LVS, extraction
-and the planted layout fault pass, and row 4 reads 0.7 to 4.4% on the extracted core, the same figures as
-above. signoff holds that row open there because its bench also loads the core with lvl_shift, sub_net
-and ch_stage, which stay schematic. The one-sample misses after trim come from the limiter's slow
-recovery after a loud burst (doc/design_notes.rst). The trim logic's OpenROAD flow and the Verilog-A
-model are not built yet.
+The project's own rows hold too: the chain gain at 625 MHz is 58.6, 66.2 and 52.1 dB (at least 46),
+pol_sense settles in 1.08, 1.33 and 1.01 ns (at most 2), the DAC's zero is 57, 30 and 65 uV at lap/lan
+(within 75), the least readout current is 0.46, 0.50 and 0.42 mA (at least 0.35), an rppd gives 4kTR in
+.noise, and the offset before trim (offset_dc, 40 samples at tt) has a 3-sigma spread of -12.7 to +14.0
+codes (within 15). At slow_cold one mismatch sample of trimmed_burst stopped under gear on the charging
+follower's self-heating model; its repeat under trapezoidal integration ran through with no bit error
+and 50.7% from bit 16, but signoff voids a run in which a simulation failed, so trimmed_data and
+trimmed_duty stand in signoff/pending. In the drawn core's own configuration DRC, LVS, extraction and the
+planted layout fault pass, and row 4 reads 0.8 to 4.3% on the extracted core; signoff holds it open there
+because its bench also loads the core with lvl_shift, sub_net and ch_stage, which stay schematic.
+
+The Verilog-A model (model/burst_la.va) is fitted at each corner by the model bench from block benches of
+the same netlists, and carries the records that are too long for CI (`make model-records`): the
+acquisition sweep from 10 to 600 mVpp and 1,000 bursts of random amplitude at each corner.
 
 ## Running it
 
@@ -89,9 +93,13 @@ Both commands install nothing beyond the Python packages in requirements.txt and
 that has the tools listed below.
 
 ```
-make layout    # the ATC core's GDS, its extracted netlist and doc/plots/atc_core_layout.png
-make main      # burst_duty at tt: prints its figures and writes build/burst_duty_tt.png
-bash .ci/run   # what CI runs: pip packages, then make check (pytest, layout, logic bench, signoff run)
+make layout          # the ATC core's GDS, its extracted netlist and doc/plots/atc_core_layout.png
+make model           # the Verilog-A model, compiled by OpenVAF
+make main            # burst_duty at tt: prints its figures and writes build/burst_duty_tt.png
+make flow            # the trim logic through the kit's OpenROAD flow, as bench logic_flow runs it
+make model-records   # the model's acquisition sweep and 1,000-burst runs at every corner (outside CI)
+make rst-window      # rows 1 and 4 against the timing of rst at every corner (outside CI)
+bash .ci/run         # what CI runs: pip packages, then make check (pytest, layout, model, signoff run)
 ```
 
 `make check` is the test command. It runs the known-answer tests, builds the d_cosim library, draws and
@@ -106,29 +114,31 @@ means that everything that failed is on the pending list.
 | ngspice 45 with the IHP SG13G2 models under PDK_ROOT | every bench |
 | Verilator (through `ngspice vlnggen`) | the trim search inside ngspice (d_cosim) |
 | Icarus Verilog | the trim logic's bench |
+| OpenVAF | compiles the Verilog-A model (model/burst_la.va) for ngspice |
+| OpenROAD-flow-scripts under $FLOW_HOME, with Yosys (read_slang) and KLayout | the trim logic through the kit's stock flow (flow/run.py) |
 | Python 3 with numpy, matplotlib, pytest, gdstk | stimuli, measurements, plots, tests, the core's layout |
 | KLayout's Python module ($PYTHON_EXE), Magic, Netgen | the kit's PCells, the layout picture, DRC, LVS and extraction inside signoff |
 
 ## Run times
 
-The table gives the longest run of each bench in the clean-clone CI run named above, in CPU seconds of
-one ngspice thread, with eight runs sharing the 8 cores (the same runs took about half as long on a
-quiet machine). `make cpu-time` sums them after a run.
+The table gives each bench's runs in the clean-clone CI run named above, in CPU seconds of one ngspice
+thread with the other runs sharing the 8 cores (and, in that run, two recorded sweeps running at low
+priority beside it). `make cpu-time` sums them after a run.
 
-| Bench | Longest run (CPU s) | Runs in CI |
-|---|---|---|
-| burst_duty | 460 | 9 |
-| prbs | 461 | 6 |
-| trim | 210 | 30 |
-| trimmed_burst | 205 | 11 |
-| atc_settle (extracted core, in both configurations) | 85 | 12 |
-| dac_step | 57 | 3 |
-| offset_dc | under 10 | 40 |
+| Bench | Runs in CI | Longest run (CPU s) | All runs (CPU minutes) |
+|---|---|---|---|
+| burst_duty | 9 | 279 | 30.7 |
+| trimmed_burst | 11 | 179 | 29.2 |
+| trim | 30 | 72 | 29.1 |
+| prbs | 6 | 305 | 26.5 |
+| atc_settle (extracted core, in both configurations) | 12 | 126 | 19.8 |
+| model | 3 | 191 | 9.0 |
+| logic_flow | 1 | 177 | 3.0 |
+| dac_step | 3 | 51 | 2.2 |
 
-The whole `bash .ci/run` took 35 minutes on 8 cores, 256 CPU-minutes of user time, of which the
-simulations' own analysis time was 238 CPU-minutes (trim 92, burst_duty 53, prbs 43, trimmed_burst 32).
-That is over the aim of about 150 CPU-minutes, which a 2-core machine needs to stay within CI's two
-hours, and it stands in signoff/pending.
+The whole `bash .ci/run` took 25 minutes on 8 cores and 144 CPU-minutes of user time, within the aim of
+about 150 CPU-minutes that a 2-core machine needs to stay inside CI's two hours. The design notes (CI run
+time) give the step limits that brought the simulations there.
 
 ## Layout of the repository
 
@@ -137,9 +147,11 @@ hours, and it stands in signoff/pending.
 | spice/ | one block a file, and burst_la.spice, the top level that the benches include |
 | rtl/ | sar_trim.sv, its d_cosim wrapper and its self-checking bench |
 | benches/ | ngspice decks, the whole-circuit fixture, generated stimuli and Vce probes, the crossed-corner configuration |
-| burstla/ | Python: stimuli, measurements, the trim bench, plots |
+| burstla/ | Python: stimuli, measurements, the trim and model benches, the model's fits and records, plots and tables |
 | sizing/ | ngspice sweeps that write the npn13G2 and sg13_hv tables in sizing/tables (make tables) |
 | layout/ | atc_core.py (the core's layout), the PCell step, the finger merge of the extracted netlist, the picture |
+| model/ | burst_la.va, the Verilog-A model of the ATC and the limiter |
+| flow/ | run.py and the ORFS configuration that take sar_trim through the kit's OpenROAD flow |
 | signoff/ | burst_la.toml and atc_core.toml, the locked limits copies, pending |
 | tests/ | known-answer tests, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review, design notes, plots |
