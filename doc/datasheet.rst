@@ -146,7 +146,48 @@ A burst starts with a 1010 preamble and follows a 25.6 ns guard in which the inp
 for 5 ns in each guard and falls 0.8 ns before the burst's first bit. The threshold is within 15% of the
 swing 8 ns after the first bit, and the data are clean from the 16th bit.
 
-RST_WINDOW
+Once rst falls, both holds climb toward the dark level at their current limit, so the time from the
+fall of rst to the first bit decides how far the threshold still has to travel when the burst starts.
+``make rst-window`` moves the fall from 0 to 4.8 ns before the first bit with rst high for 5 ns, and
+the length from 2.5 to 10 ns with the fall 0.8 ns before, at tt, slow_cold and fast_hot, on the circuit
+of the CI run named under Performance (extracted ATC core, the other blocks schematic; doc/rst_window.csv).
+Each value below is the worst over the three corners, and no run gave a bit error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rst falls before the first bit
+     - 0 ns
+     - 0.8 ns
+     - 1.6 ns
+     - 3.2 ns
+     - 4.8 ns
+   * - Threshold error at 8 ns, 10 mVpp (at most 15%)
+     - 2.0%
+     - 2.1%
+     - 6.0%
+     - 13.8%
+     - 19.5%
+   * - Threshold error at 8 ns, 600 mVpp (at most 15%)
+     - 2.3%
+     - 4.3%
+     - 7.0%
+     - 10.0%
+     - 11.8%
+   * - Duty cycle from bit 16, 10 mVpp after 600 mVpp (45 to 55%)
+     - 49.8 to 50.3%
+     - 49.1 to 50.3%
+     - 50.2 to 50.9%
+     - 50.5 to 52.7%
+     - 50.7 to 54.2%
+
+Rows 1 and 4 hold at every corner when rst falls 0 to 3.2 ns before the first bit, and row 4 fails
+at 4.8 ns. With the fall 0.8 ns before, they hold for every length tested: at 2.5 ns the 10 mVpp error at
+8 ns is at most 4.2% and the duty cycle 49.3 to 50.5%, and at 10 ns 2.4% and 49.3 to 50.3%. A late
+threshold sits low and lengthens the ones, so the duty cycle rises as row 4 loses its margin. When rst
+falls at the first bit, the n hold's charging followers reach a Vce of 1.53 V at slow_cold and 2.375 V,
+and that setting was not run at 2.625 V, where row npn_vce is judged. rst should therefore fall 0.8 to
+3.2 ns before the first bit and last 2.5 to 10 ns.
 
 Performance
 -----------

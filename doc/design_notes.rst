@@ -27,7 +27,7 @@ pol_sense too slow
    took 1.3 to 1.7 ns. 3 kohm of emitter degeneration keeps both mirrors conducting.
 
 Resistor pull-up to vdd_dig failed at slow_cold
-   The compare node only fell to 0.26 V, and the sg13_hv inverter's PMOS at |Vgs| = 0.82 V passes about
+   The compare node only fell to 0.26 V, and the sg13_hv inverter's PMOS at a Vsg of 0.82 V passes about
    0.5 uA/um, so pol took 5 ns. The compare node is now a push-pull mirror output that swings rail to
    rail, and the inverter on vdd_dig has its threshold set near vdd_dig/2.
 
@@ -128,7 +128,7 @@ Front end
 ---------
 
 sg13_hv readouts had no headroom
-   An sg13_hv PMOS needs 0.69 to 0.92 V of |Vgs| at 0.7 to 0.8 mA, even at W = 400 um, which is more
+   An sg13_hv PMOS needs 0.69 to 0.92 V of Vsg at 0.7 to 0.8 mA, even at W = 400 um, which is more
    than the charging follower's Vbe at 1 uA (0.57 to 0.76 V). pkp then sat 0.11 to 0.15 V below vcc at
    600 mVpp, below the 0.3 V that its current source needs. The readout and level-shift followers are
    sg13_lv PMOS with the body on the source, and a clamp in each drain (an sg13_hv NMOS diode in pk_det,

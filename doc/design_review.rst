@@ -165,3 +165,9 @@ listed below, with the run that shows it.
      - Each block's shortest bench was run at every crossing (``make crossed``). Only pol_sense failed
        (2.10 ns at ss and 85 C) and was mended with F5.
      - ``make crossed``, whose table is in the design notes.
+
+Two later changes have not been through a review of this kind. ch_stage now cascodes its input pair,
+builds both pairs from Nx=2 units and shifts the transimpedance pair's bases down behind a bypassed rppd
+(design notes, Limiter), and the Verilog-A model with its block benches was added (design notes,
+Model). Both were checked only by the sign-off run and the benches named there. The crossed corners
+(``make crossed``) were not rerun with the new ch_stage.
