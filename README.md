@@ -51,7 +51,8 @@ signoff/atc_core.toml and signoff/burst_la.toml). Both configurations ended SIGN
 every planted fault was caught: the layout fault by LVS, the sub_net fault by main_data_tt, the ch_stage
 fault by limiter_gain and the sar_trim fault by the logic bench. Each cell gives the value nearest its
 limit over the run's amplitudes, supplies, periods and samples at that corner. doc/datasheet.rst has the
-table of every row, generated from the same run.
+table of every row, generated from the same run. A second clean-clone run, on commit 78145ce, which adds the
+datasheet and its generators, ended the same way in 29 minutes.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
