@@ -113,6 +113,8 @@ MODEL_PARAMETERS = {
     "knee_width": ("steering width", "mV", 1e3),
     "tau_rise": ("average's time constant, getting louder", "ns", 1e9),
     "tau_fall": ("average's time constant, getting quieter", "ns", 1e9),
+    "v_col": ("follower collector's dark level", "V", 1.0),
+    "c_col": ("follower collector's capacitance", "fF", 1e15),
     "c_hold": ("hold capacitance", "pF", 1e12),
     "i_sink": ("hold bias sink", "uA", 1e6),
     "reset_drop": ("vrst below the input common mode", "mV", 1e3),

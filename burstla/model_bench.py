@@ -77,40 +77,46 @@ def acquire_bench(folder, header, netlist):
     """Charging limits, amplitude steering and its time constants, and the reset level."""
     run_deck(folder, "acquire", deck_text(DECKS / "acquire.sp", header, netlist))
     moments, waves = wave.read(folder / "acquire.dat")
-    hold, vgc = waves["hold_p"], waves["v(xatc.vgc)"]
     common = (waves["v(inp)"] + waves["v(inn)"]) / 2
     bit = model_fit.stimuli.BIT
-
-    # limits from the hold's slope just after the quiet and the loud reset
-    def limit_after(end, c_hold, i_sink):
-        start = end + model_fit.SLOPE_DELAY
-        return model_fit.slope(moments, hold, start, start + model_fit.SLOPE_SPAN) * c_hold + i_sink
 
     # vgc over the last two bits of each steady segment, and before the reset in the 10 and 600 mVpp ones
     levels = {}
     for start, end, amplitude in model_fit.segments():
         if amplitude in model_fit.RESET_ENDS:
             end = model_fit.RESET_ENDS[amplitude] - model_fit.RESET_LENGTH
-        levels[amplitude] = model_fit.mean(moments, vgc, end - 2 * bit, end)
+        levels[amplitude] = model_fit.mean(moments, waves["v(xatc.vgc)"], end - 2 * bit, end)
 
-    # reset level in the dark reset
-    dark_end = model_fit.RESET_ENDS["dark"]
-    drop = model_fit.mean(moments, common - waves["v(xatc.vrst)"], dark_end - 1e-9, dark_end - 0.2e-9)
-    return moments, hold, vgc, levels, limit_after, drop
+    # collector late in the dark segment, and the reset level in the dark reset
+    dark_end = model_fit.segments()[2][1]
+    v_col = model_fit.mean(moments, waves["col_p"], dark_end - 2 * bit, dark_end)
+    reset_end = model_fit.RESET_ENDS["dark"]
+    drop = model_fit.mean(moments, common - waves["v(xatc.vrst)"], reset_end - 1e-9, reset_end - 0.2e-9)
+    return moments, waves, levels, v_col, drop
 
 
 def fit(folder, header, netlist, temp, vdd):
     """All the model's parameters at this corner."""
     vt = model_fit.thermal_voltage(temp)
     found, reset_sweep = hold_bench(folder / "hold", header, netlist)
-    moments, hold, vgc, levels, limit_after, drop = acquire_bench(folder / "acquire", header, netlist)
-    quiet = limit_after(model_fit.RESET_ENDS[0.010], found["c_hold"], found["i_sink"])
-    loud = limit_after(model_fit.RESET_ENDS[0.600], found["c_hold"], found["i_sink"])
+    moments, waves, levels, v_col, drop = acquire_bench(folder / "acquire", header, netlist)
+    hold, col, vgc = waves["hold_p"], waves["col_p"], waves["v(xatc.vgc)"]
+    bit = model_fit.stimuli.BIT
+
+    # Quiet limit and collector capacitance from the first bit at 600 mVpp after 10 mVpp, with vgc's
+    # mean over the limited samples. With vgc loud the collector stays out of saturation, so the loud
+    # limit is the largest current in the first bit after the loud reset.
+    loud_start = model_fit.segments()[1][0]
+    first_bit = (loud_start, loud_start + bit)
+    quiet, c_col = model_fit.collector(moments, hold, col, found["c_hold"], found["i_sink"], v_col, *first_bit)
+    gate_quiet = float(np.mean(vgc[model_fit.limited_window(moments, col, v_col, *first_bit)]))
+    loud_release = model_fit.RESET_ENDS[0.600] + model_fit.stimuli.RESET_EDGE / 2
+    loud = model_fit.peak_charging(moments, hold, col, found["c_hold"], found["i_sink"], c_col, loud_release, loud_release + bit)
     if not loud > quiet > 0:
         raise model_fit.FitError(f"charging limits of {quiet * 1e6:.1f} uA quiet and {loud * 1e6:.1f} uA loud")
 
     # each steady amplitude's limit from its vgc
-    limits = model_fit.limits_from_gate(levels, vdd, levels[0.010], levels[0.600], quiet, loud)
+    limits = model_fit.limits_from_gate(levels, vdd, gate_quiet, levels[0.600], quiet, loud)
     i_quiet, i_loud, knee, width = model_fit.steering(limits, vt)
 
     # time constants from vgc's half-way crossings after the steps to 600 mVpp and to the dark
@@ -123,10 +129,8 @@ def fit(folder, header, netlist, temp, vdd):
         end_average = model_fit.preamble_average(after, vt)
         return model_fit.time_constant(crossing - start - model_fit.stimuli.EDGE / 2, start_average, end_average, target)
 
-    loud_start = model_fit.segments()[1][0]
-    dark_start = model_fit.segments()[2][0]
     tau_rise = half_way(loud_start, 0.010, 0.600, rising=True)
-    tau_fall = half_way(dark_start, 0.600, 0.0, rising=False)
+    tau_fall = half_way(model_fit.segments()[2][0], 0.600, 0.0, rising=False)
 
     gate, hold_vbe, drops = reset_sweep
     r_on, rst_on, rst_width = model_fit.reset_switch(gate, hold_vbe, drops, found["vbe_1u"], found["n_vt"],
@@ -134,8 +138,9 @@ def fit(folder, header, netlist, temp, vdd):
     c_inject = model_fit.injection(moments, hold, model_fit.RESET_ENDS["dark"] + model_fit.stimuli.RESET_EDGE / 2,
                                    found["c_hold"], rst_on)
     parameters = model_fit.Parameters(**found, i_quiet=i_quiet, i_loud=i_loud, knee=knee, knee_width=width,
-                                      tau_rise=tau_rise, tau_fall=tau_fall, reset_drop=drop, r_on=r_on,
-                                      rst_on=rst_on, rst_width=rst_width, c_inject=c_inject, gain=1, v_limit=1, f_pole=1e9)
+                                      tau_rise=tau_rise, tau_fall=tau_fall, v_col=v_col, c_col=c_col, reset_drop=drop,
+                                      r_on=r_on, rst_on=rst_on, rst_width=rst_width, c_inject=c_inject,
+                                      gain=1, v_limit=1, f_pole=1e9)
 
     log = run_deck(folder / "limiter", "limiter", deck_text(DECKS / "limiter.sp", header, netlist))
     swept, transfer = wave.read(folder / "limiter" / "limiter_dc.dat", scale="v-sweep")

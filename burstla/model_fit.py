@@ -15,10 +15,11 @@ ACQUIRE_FIRST = 6.0e-9
 SEGMENTS = [(0.010, 30), (0.600, 26), (0.0, 12), (0.025, 10), (0.050, 10), (0.100, 10), (0.200, 10)]
 STEADY = [0.010, 0.025, 0.050, 0.100, 0.200, 0.600]
 RESET_LENGTH = 5e-9
-# The quiet and loud resets end 0.2 ns before a bit in which inp is high, so that the p follower
-# charges its hold at the limit for the whole of the slope window.
+# The loud reset ends 0.2 ns before a bit in which inp is high, so that the p follower's peak
+# current falls in the first bit after it.
 RESET_ENDS = {"dark": 5.0e-9, 0.010: ACQUIRE_FIRST + 18 * stimuli.BIT - 0.2e-9, 0.600: 30.0e-9 + 20 * stimuli.BIT - 0.2e-9}
-SLOPE_DELAY, SLOPE_SPAN = 0.35e-9, 0.3e-9
+# A collector this far under its dark level has the limiter's whole current behind it.
+COLLECTOR_MARGIN = 0.1
 # hold.sp: a 20 uA pulse into the p hold from 2 to 7 ns
 PULSE_CURRENT = 20e-6
 PULSE_ON, PULSE_OFF = (5.0e-9, 7.0e-9), (9.0e-9, 16.0e-9)
@@ -45,6 +46,8 @@ class Parameters:
     knee_width: float
     tau_rise: float
     tau_fall: float
+    v_col: float
+    c_col: float
     c_hold: float
     i_sink: float
     reset_drop: float
@@ -160,10 +163,48 @@ def follower(pulled, vbe, sink):
     return float(vbe_1u), float(slope_vt)
 
 
-def charging(vbe, vbe_1u, n_vt, limit, sharpness=4.0):
-    """Follower current as the model gives it."""
+def charging(vbe, vbe_1u, n_vt, limit):
+    """Follower current in DC as the model gives it, with the collector well above the hold."""
     free = 1e-6 * np.exp(np.minimum((np.asarray(vbe) - vbe_1u) / n_vt, 80))
-    return free / (1 + (free / limit) ** sharpness) ** (1 / sharpness)
+    return np.minimum(free, limit)
+
+
+def limited_window(time, col, v_col, start, end):
+    """Samples from start to end in which the collector sits more than COLLECTOR_MARGIN under v_col."""
+    time, col = np.asarray(time), np.asarray(col)
+    chosen = (time >= start) & (time <= end) & (col < v_col - COLLECTOR_MARGIN)
+    if np.count_nonzero(chosen) < 5:
+        raise FitError(f"fewer than 5 samples with the collector in its limit from {start * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return chosen
+
+
+def collector(time, hold, col, c_hold, i_sink, v_col, start, end):
+    """(limit, c_col) from a follower in its limit between start and end.
+
+    While the limiter supplies its whole current, the hold takes the limit plus what the collector's
+    capacitance gives up: c_hold dhold/dt + i_sink = limit - c_col dcol/dt, fitted by least squares
+    over the samples with the collector more than COLLECTOR_MARGIN under v_col.
+    """
+    time, hold, col = map(np.asarray, (time, hold, col))
+    if not time.shape == hold.shape == col.shape:
+        raise FitError("time, hold and collector differ in length")
+    chosen = limited_window(time, col, v_col, start, end)
+    into_hold = c_hold * np.gradient(hold, time)[chosen] + i_sink
+    falling = -np.gradient(col, time)[chosen]
+    matrix = np.column_stack([np.ones_like(falling), falling])
+    (limit, c_col), *_ = np.linalg.lstsq(matrix, into_hold, rcond=None)
+    if not limit > 0 or not c_col >= 0:
+        raise FitError(f"a limit of {limit * 1e6:.1f} uA with {c_col * 1e15:.1f} fF on the collector")
+    return float(limit), float(c_col)
+
+
+def peak_charging(time, hold, col, c_hold, i_sink, c_col, start, end):
+    """Largest current from the limiter between start and end: the hold's charging less what the collector gave up."""
+    time, hold, col = map(np.asarray, (time, hold, col))
+    if not time.shape == hold.shape == col.shape:
+        raise FitError("time, hold and collector differ in length")
+    current = c_hold * np.gradient(hold, time) + i_sink + c_col * np.gradient(col, time)
+    return float(np.max(window(time, current, start, end)[1]))
 
 
 def limits_from_gate(gates, vcc, gate_quiet, gate_loud, quiet, loud):

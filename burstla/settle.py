@@ -6,12 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .stimuli import BIT, sequences
+from . import settling
+from .stimuli import BIT, FIRST, GUARD, sequences
 from .wave import WaveError, read
 
 SECOND_START = next(one.second_start for one in sequences() if one.name == "atc_settle")
 WAVES = "atc_settle.dat"
 NEEDED = ("v(inp)", "v(inn)", "v(lap)", "v(lan)", "v(lsp)", "v(lsn)", "hold_p", "hold_n", "pk_ma")
+FOLLOWERS = ("v(tp)", "v(inp)", "hold_p", "hold_n", "vce_ch_p", "vce_ch_n", "vbc_ch_p", "vbc_ch_n")
+LOUD = 0.1
 
 
 def bit_levels(time, values, start, first, count):
@@ -94,9 +97,51 @@ def measure(time, waves, amplitude, start=SECOND_START):
     }
 
 
+def window(time, values, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if not np.any(inside):
+        raise WaveError(f"no samples from {begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return values[inside]
+
+
+def overshoot(time, hold, start):
+    """How far a hold rose above the peak level of its last preamble period, in volts (never below zero)."""
+    late = window(time, hold, time[-1] - 2 * BIT, time[-1])
+    return float(np.max(window(time, hold, start, time[-1])) - np.max(late))
+
+
+def sag(time, source, node, start):
+    """Extra drop across the 50 ohm source over the central half of the bit at start, against the dark before it."""
+    drop = source - node
+    dark = np.mean(window(time, drop, start - 1.5e-9, start - 0.5e-9))
+    return float(np.mean(window(time, drop, start + 0.25 * BIT, start + 0.75 * BIT)) - dark)
+
+
+def followers(time, waves, amplitude, start=SECOND_START):
+    """Settling, overshoot and the charging followers' junctions through the guard before the burst at start."""
+    missing = [name for name in FOLLOWERS if name not in waves]
+    if missing:
+        raise WaveError(f"{WAVES} lacks {', '.join(missing)}")
+    held = waves["hold_p"] - waves["hold_n"]
+    try:
+        settle_s = settling.settle_time(time, settling.threshold_error(held, amplitude), start)
+    except settling.SettleError as error:
+        raise WaveError(f"settling time: {error}") from None
+    dark = (start - GUARD, start)
+    loud = start if amplitude >= LOUD else FIRST
+    return {
+        "settle_ns": 1e9 * settle_s,
+        "overshoot_mv": 1e3 * max(overshoot(time, waves[name], start) for name in ("hold_p", "hold_n")),
+        "vbc_fwd_v": float(max(np.max(window(time, waves[name], *dark)) for name in ("vbc_ch_p", "vbc_ch_n"))),
+        "vce_ch_min_v": float(min(np.min(window(time, waves[name], 1e-9, time[-1])) for name in ("vce_ch_p", "vce_ch_n"))),
+        "sag_mv": 1e3 * sag(time, waves["v(tp)"], waves["v(inp)"], loud),
+    }
+
+
 def report(folder, amplitude):
     time, waves = read(Path(folder) / WAVES)
     figures = measure(time, waves, amplitude)
+    acquired = followers(time, waves, amplitude)
     print("signed errors, percent of the swing")
     for name in ("thr_err_pct", "thr_err_hold_pct", "thr_err_4ns_pct"):
         print(f"  {name:<18s} {figures[name]:+.3f}")
@@ -110,7 +155,9 @@ def report(folder, amplitude):
             print(f"{name} = {value:.4f}")
         else:
             print(f"{name} = {abs(value):.3f}")
-    return figures
+    for name, value in acquired.items():
+        print(f"{name} = {value:.4f}")
+    return {**figures, **acquired}
 
 
 def main():

@@ -41,11 +41,9 @@ def stimulus():
     ]
 
 
-def deck(header, netlist, vdd_dig, method=None):
+def deck(header, netlist, vdd_dig):
     _, _, _, stop = timing()
     lines = trim_bench.front("* ovalo-burst trimmed burst: search, loud burst, guard, quiet preamble", header, netlist)
-    if method:
-        lines += [f".options method={method}", ""]
     lines += ["* TIA model, dark during the search, 50 ohm a side", *stimulus(),
               f"bdiff diff 0 v = {LOUD_VPP} * v(stim_first) + {QUIET_VPP} * v(stim_second)"]
     lines += trim_bench.source(rst="brst rstsrc 0 v = {vdd} * v(stim_reset)")
@@ -88,18 +86,7 @@ def main():
     try:
         header, netlist, folder, vdd_dig = trim_bench.signoff_environment()
         trim_bench.link_library(folder)
-        try:
-            trim_bench.simulate(folder, "trimmed_burst", deck(header, netlist, vdd_dig))
-        except BenchError as error:
-            # Some samples stop at the loud burst's first bit on a charging follower's self-heating,
-            # under gear in one sample and under trapezoidal integration in another. Where both ran,
-            # they gave the same code and duty cycle within 0.02 points, so a stopped run is
-            # repeated once with the other method.
-            log = folder / "trimmed_burst.log"
-            if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
-                raise
-            print(f"under gear: {error}; repeated with trapezoidal integration")
-            trim_bench.simulate(folder, "trimmed_burst", deck(header, netlist, vdd_dig, method="trap"))
+        trim_bench.simulate(folder, "trimmed_burst", deck(header, netlist, vdd_dig))
         moments, waves = wave.read_raw(folder / "trimmed_burst.raw")
         done, _, quiet, _ = timing()
         # the last decision reaches the pins about 1.2 ns after done, so the check starts half a clock later

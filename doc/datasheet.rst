@@ -17,14 +17,17 @@ Operation
 
 Threshold
    Two identical top-peak detectors follow the input legs. Each charges a 1 pF hold capacitor through an
-   npn13G2 follower whose collector current is limited by an sg13_hv PMOS. The amplitude detector (a
-   two-emitter max follower with a 0.7 ns average, against a replica of the dark level) sets that limit
-   from 0.15 to 0.21 mA for a quiet burst to 0.50 to 0.53 mA for a loud one over the three corners
-   (schematic core, ``make gate-study``). A loud burst therefore charges its holds within a nanosecond,
-   while a quiet one climbs from a deep reset at its current limit and reaches its level with no
-   overshoot. The p hold follows the top of inp and the n hold the top of inn. For a DC-coupled TIA the
-   top of inn is the bottom of inp mirrored, so the difference of the two holds settles to the burst's
-   mid level.
+   npn13G2 follower, an npn13G2 cascode and an sg13_hv PMOS that limits the current. The amplitude
+   detector compares a two-emitter max follower with a replica of the dark level and steers a 1:8
+   mirror into the PMOS gate. In the dark the limit is 0.32 to 0.45 mA, above the followers' own current,
+   so they stay out of saturation through the reset. A 600 mVpp burst's p follower meets that limit in
+   the first bit, and with the charge of its collector node the threshold settles to within 15% of the
+   swing in 0.55 to 0.68 ns. The gate reaches its loud level (about 2 mA) 1.2 to 1.4 ns after the first
+   loud bit and returns to quiet about 5 ns into the guard. A 10 mVpp burst settles in 1.9 to 2.1 ns on
+   the followers' own exponential law (see Open items). Figures are from the extracted core (atc_settle
+   and the model bench's fit; design notes, Second revision).
+   The p hold follows the top of inp and the n hold the top of inn. For a DC-coupled TIA the top of inn
+   is the bottom of inp mirrored, so the difference of the two holds settles to the burst's mid level.
 
 Subtraction
    Each hold is read out by a source follower that matches the level shifter on the signal path. Four
@@ -433,7 +436,10 @@ Offset before trim
 Open items
 ----------
 
-signoff/pending lists what is not met, with its best figure. Two rows remain there: trimmed_data and
-trimmed_duty at slow_cold, where one mismatch sample's run is voided because its first simulation stopped
-on the npn13G2 self-heating model (see Performance), and row 4 in the drawn core's own configuration,
-which signoff cannot judge there while the core's loads stay schematic.
+signoff/pending lists what is not met, with its best figure. Two rows remain there. A 10 mVpp burst's
+threshold settles in 1.9 to 2.1 ns against the project's 1.1 ns (row settle_quiet), because the charging
+followers now carry their own current through the reset and the dark; the design notes (Second
+revision) show that this row and the followers' junction row cannot both hold with this reset timing.
+Row 4 stays open in the drawn core's own configuration, because lvl_shift, sub_net and ch_stage, which
+load the core in its bench, are not drawn yet. The specification's row 4 itself is met on the extracted
+core with those loads schematic.

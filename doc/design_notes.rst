@@ -317,6 +317,104 @@ Self-heating stopped a trimmed run at -40 C
    so trimmed_data and trimmed_duty stay listed misses with that figure. The shunt, trapezoidal
    integration alone and the repeat are the three recorded attempts.
 
+Second revision of the ATC
+--------------------------
+
+The revision set out to settle a 600 mVpp burst's threshold within one bit and a 10 mVpp burst no later
+than the first release (0.35 to 1.11 ns), and to keep the charging followers out of saturation through
+the reset and the dark. The first and the last are met. A 10 mVpp burst now settles in 1.9 to 2.1 ns,
+and the reason is physical, as the notes below show. Unless a note names another run, its figures come
+from atc_settle on the schematic core at tt, slow_cold and fast_hot, run from a scratch copy of the bench
+while designing (the same deck with more nodes saved) and not kept. The kept circuit's figures on the
+extracted core are in the README and the datasheet.
+
+A cascode with its base on vcc removed the current limit
+   With the plan's npn13G2 cascode between the follower and XMlim, base on vcc, the follower's
+   base-collector junction stayed at 0.36 V forward through the reset, but the follower carried 2.4 mA at
+   the first loud bit against a 0.5 mA limit, and 0.34 mA through the reset against 0.2 mA. A 10 mVpp
+   burst then settled in 2.05 ns, as with the gate held fully on. A limited follower has its Vbe set by
+   the input and the hold, so it can only pass less than its natural current Is exp(Vbe/Vt) by
+   saturating. The cascode moves the saturation into itself, and its base then supplies the excess from
+   vcc, which is no limit at all. Feeding the cascode's base through a resistor brings the limit back
+   only together with the follower's saturation: with 1, 3, 10 and 40 kohm the follower's largest
+   forward Vbc in the guard was 0.70, 0.79, 0.83 and 0.84 V and the 10 mVpp settling time 2.05, 1.93,
+   0.51 and 0.40 ns (tt). The cascode stays, with 10 kohm, because it takes the follower's collector
+   off the input's sag.
+
+The quiet settling row and the follower's junction row exclude each other
+   A follower whose Vbc stays under 0.4 V carries its natural current, so after rst falls each hold
+   climbs as exp(-delta/Vt) = exp(-delta0/Vt) + t Ib/(C Vt), whatever the limit. From a deep reset the
+   depth at the first bit is Vt ln(C Vt/(Ib t_dark)), about 90 mV after the 0.8 ns of dark, and the
+   difference of the holds must then climb Vt ln(4.07), 36.5 mV, to come from 61% (no threshold) to 15%.
+   That takes 3.07 t_dark, 2.5 ns, independent of Ib and C, and 1.9 to 2.1 ns is measured. The first
+   release met the quiet time only because its followers sat saturated in their 0.2 mA limit through
+   the reset and the dark, which is what row follower_vbc now forbids. The attempts on settle_quiet,
+   each at the three corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - 10 mVpp (ns)
+        - 600 mVpp (ns)
+        - Largest forward Vbc in the guard (V)
+      * - A static quiet bias for a 0.15 mA limit device and a separate loud device switched rail to
+          rail by a comparator (PMOS pair, or NMOS inputs on inp and inn) and two sg13_hv inverters
+        - 0.34 to 0.39
+        - 1.81 to 1.94
+        - 0.78 to 0.90
+      * - The first-release detector with a 40 uA dead zone on the steer node, 50 uA floor
+        - 0.45 to 0.53
+        - 1.84 to 2.09
+        - 0.76 to 0.89
+      * - The same with an 8 uA dead zone and a 45 uA floor
+        - 0.40 to 0.46
+        - 1.09 to 1.97
+        - 0.77 to 0.90
+      * - Static quiet device plus the kept fast path on a second loud device, with a 100 mV resistor
+          knee on the set voltage
+        - 1.70 to 2.09
+        - 1.77 to 1.99
+        - 0.71 to 0.88
+      * - Kept: one limiter per detector, its gate held hot in the dark (0.34 to 0.35 mA through the
+          reset, not binding)
+        - 1.94 to 2.14
+        - 0.55 to 0.68
+        - 0.22 to 0.38
+
+   Every design that met the quiet time did so by limiting in the dark, which saturates the follower,
+   and every one that limited in the dark was slow to turn loud: a gate that idles at a small current
+   must swing further and starts from a cold steer node. A gate held hot turns loud within the first
+   bit but cannot limit a quiet burst. settle_quiet stays in signoff/pending with its best figure.
+
+A loud burst settles on the dark limit, not on the attack
+   vgc idles at about 0.1 mA of diode current, so XMlim's limit in the dark is 0.32 to 0.45 mA (the
+   model bench's fit on the extracted core). At the first loud bit the p follower meets that limit and
+   saturates for the rest of the bit (Vce about 20 mV, Vbc about 0.88 V): its collector, the cascode's
+   emitter, falls about 0.45 V and gives its charge to the hold, so the follower's current peaks at
+   1.36 to 1.49 mA and the hold settles inside the first bit. vgc itself moves only about 70 mV in the
+   first 0.1 ns and reaches its loud level about 1.2 to 1.4 ns after the first loud bit, because the
+   steer node carries the 1:8 mirror's large gate. The loud limit (about 2 mA) then serves the n hold
+   and the later bits. A 1:4 mirror with a 60 uA tail and a gate idling near 0.2 mA gave 0.63 to 1.1 ns.
+   The attack that the plan asked for (the loud limit within 0.2 ns) is not reached, and the faster
+   paths tried (the comparator and inverters in the table above) turned loud later still. emax's
+   XCmax and the pair's gate (about 0.6 pF) against its 40 uA sink set the release, so a 1010 preamble
+   holds the gate loud and the guard returns it to quiet in about 5 ns. A set node fed at 2.5 uA followed
+   the pair's source swing up by 150 mV and cancelled the steering, so the replica runs at 40 uA with
+   0.49 pF on set.
+
+amp_det's followers were the highest Vce in the design
+   The replica follower reached 1.477 V at slow_cold and 2.625 V. The max and replica followers now hang
+   under a diode-connected npn13G2 (Nx = 2), which puts about 0.6 V across each.
+
+The trimmed burst's stopped sample runs through
+   With the cascode and the hot gate the followers no longer sit in hard saturation at -40 C. In a
+   working-tree run of trimmed_burst at slow_cold on the schematic (``signoff sim ... trimmed_burst
+   --corner slow_cold --samples 3 --schematic``) all three samples ran through under gear, with codes
+   10, 11 and 16, no bit error and 48.6 to 51.0% from bit 16. The same run on the extracted core (without
+   ``--schematic``) also ran through under gear, with codes 14 to 18, no bit error and 48.7 to 50.7% from
+   bit 16. The trapezoidal repeat is gone from the bench.
+
 ATC core layout
 ---------------
 

@@ -171,3 +171,125 @@ builds both pairs from Nx=2 units and shifts the transimpedance pair's bases dow
 (design notes, Limiter), and the Verilog-A model with its block benches was added (design notes,
 Model). Both were checked only by the sign-off run and the benches named there. The crossed corners
 (``make crossed``) were not rerun with the new ch_stage.
+
+Review of the first release
+---------------------------
+
+The released design was read again and its clean-clone sign-off run repeated. Cases G1, G2, G4, G5, G6, G7
+and G9 are taken by the revision of the ATC described in the design notes (Second revision). G3, G8 and G10
+go with the drawing of the signal path, and the cases S1 to S4 of the next table with the loss-of-signal
+detector, which are both still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A 600 mVpp burst settled to 15% in 1.80 to 1.98 ns. vgc turned loud about 3 ns after the first loud
+       bit, and the followers never reached their 0.5 mA loud limit.
+     - serious
+     - amp_det's max detector drives the pair from its emitter with no average in the path, and a 1:8
+       mirror steers vgc, which idles hot. The dark limit (0.32 to 0.45 mA) and the charge of the
+       follower's collector settle a 600 mVpp burst inside its first bit. vgc itself reaches its loud
+       level only 1.2 to 1.4 ns after the first bit, so the 0.2 ns attack is not reached. The hot gate no
+       longer limits a quiet burst in the dark, so a 10 mVpp burst settles in 1.9 to 2.1 ns. That row is
+       open.
+     - Rows ``settle_loud`` (met) and ``settle_quiet`` (listed in signoff/pending), bench atc_settle
+       on the extracted core; ``make gate-study`` on the revised detector (design notes).
+   * - G2
+     - Each charging follower sat in hard saturation (Vce 11 to 18 mV) through every reset and loud start,
+       so the TIA supplied its base current (inp sagged 4.8 to 5.8 mV in the first loud bit).
+     - serious
+     - An npn13G2 cascode (Nx = 2) between each follower and its limiter, with its base on vcc through
+       10 kohm. With the hot gate the followers carry their own current through the reset, and the input
+       sags about 1.6 mV in the first loud bit. The p follower still saturates while the first loud bit
+       lasts (Vce about 20 mV).
+     - Row ``follower_vbc`` (largest forward Vbc in the guard, at most 0.4 V). atc_settle prints the
+       followers' least Vce and the sag in the first loud bit. The trimmed burst's slow_cold samples
+       run through under gear.
+   * - G3
+     - sg13_lv devices see more than 1.2 V: lvl_shift's PMOS follower (1.225 V at fast_hot) and trim_dac's
+       dump node (1.30 V at tt).
+     - moderate
+     - Not mended yet; it goes with the drawing of the signal path.
+     - Open.
+   * - G4
+     - The core's layout had less matching than the plan asked for.
+     - moderate
+     - The readouts are split p n n p with a shorted dummy at each end, the charging followers and their
+       cascodes are interdigitated with an npn dummy at each end, and the two source mirrors are split
+       and interleaved. The hold array is unchanged.
+     - DRC and LVS of the redrawn core in both configurations; layout/atc_core.py's placement.
+   * - G5
+     - The largest npn13G2 Vce was 1.477 V in amp_det's replica follower at slow_cold and 2.625 V.
+     - moderate
+     - amp_det's followers now hang under a diode-connected npn13G2, so their Vce is about 0.6 V.
+     - Row ``npn_vce``. The rst window at 2.625 V is rerun with the loss-of-signal work.
+   * - G6
+     - The pending row of the drawn core's row 4 blamed signoff for reporting listed loads without a layout.
+     - serious
+     - The row's reason now says that lvl_shift, sub_net and ch_stage are not drawn yet.
+     - signoff/pending.
+   * - G7
+     - The attempts recorded for the trimmed burst's slow_cold miss were made on other samples or on the
+       earlier circuit.
+     - serious
+     - Rerun on the revised circuit; see the design notes (Second revision).
+     - Rows ``trimmed_data`` and ``trimmed_duty`` at slow_cold.
+   * - G8
+     - No row shows that the planted ch_stage fault moves the model's gain on the current circuit.
+     - moderate
+     - Not done yet; it goes with the drawing of the signal path.
+     - Open.
+   * - G9
+     - rst drove the core with no source impedance in atc_settle and the model's benches.
+     - moderate
+     - rst comes through 50 ohm in atc_settle, acquire and model_settle, as in the whole-circuit fixture.
+     - Benches atc_settle and model.
+   * - G10
+     - The README claimed more for DRC and for what CI installs than is true.
+     - moderate
+     - Not done yet; it goes with the drawing of the signal path.
+     - Open.
+
+Review of the second revision
+-----------------------------
+
+These cases concern the loss-of-signal detector, which is not built yet. Each stays open until that work
+lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A rectifier on the first stage alone works in its square-law region between 2.5 and 10 mVpp.
+     - serious
+     - Successive detection on both Cherry-Hooper stages, budgeted in dB against the 12 dB window.
+     - Open.
+   * - S2
+     - After a 600 mVpp burst that ends without rst the held peak keeps the first stage limited for
+       0.35 to 0.4 us.
+     - serious
+     - The rectifiers are AC-coupled near 20 MHz.
+     - Open.
+   * - S3
+     - Through a two-flop synchroniser, los cannot fall within two clk_sys periods of sd rising.
+     - moderate
+     - The bounds are stated as three periods plus clock-to-output.
+     - Open.
+   * - S4
+     - A whole-circuit LOS transient would take CI over its CPU budget.
+     - serious
+     - New checks go into block benches and recorded make targets.
+     - Open.

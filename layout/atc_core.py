@@ -9,34 +9,36 @@ from pathlib import Path
 
 import gdstk
 
-# Device sizes as in spice/atc_core.spice, pk_det.spice and amp_det.spice: kind, w and l (um), fingers
+# Device sizes as in spice/atc_core.spice, pk_det.spice and amp_det.spice: kind, w and l (um), fingers.
+# The readout followers and the source mirrors are drawn as halves, which LVS merges back.
 SIZES = {
     # atc_core
     "Mib": ("nmosHV", 10, 2, 2),
     # pk_det, drawn twice
-    "Mlim": ("pmosHV", 20, 0.5, 2),
+    "Mlim": ("pmosHV", 80, 0.45, 8),
+    "Rcb": ("rppd", 1, 38.5),
     "Chold": ("cmim", 12.9, 12.9),
     "Mhb": ("nmosHV", 2, 20, 1),
     "Mrst": ("nmosHV", 40, 0.45, 8),
-    "Msrc": ("nmosHV", 20, 2, 4),
-    "Mpd": ("pmosHV", 20, 1, 4),
+    "Msrc_half": ("nmosHV", 10, 2, 2),
+    "Mpd_half": ("pmosHV", 10, 1, 2),
     "Mps": ("pmosHV", 160, 1, 32),
-    "Mro": ("pmos", 240, 0.4, 24),
+    "Mro_half": ("pmos", 120, 0.4, 12),
+    "Mro_dummy": ("pmos", 10, 0.4, 1),
     "Mcl": ("nmosHV", 12, 0.45, 2),
     # amp_det
     "Rc": ("rppd", 1, 38.5),
-    "Rknee": ("rppd", 1, 6.15),
-    "Mmax": ("nmosHV", 16, 2, 2),
-    "Ravg": ("rppd", 1, 3.85),
-    "Cavg": ("cmim", 7, 7),
-    "Mrep": ("nmosHV", 4, 2, 1),
-    "Mtail": ("pmosHV", 20, 1, 2),
-    "Mpa": ("pmosHV", 100, 0.5, 10),
-    "Mpb": ("pmosHV", 100, 0.5, 10),
-    "Msd": ("nmosHV", 2, 0.5, 1),
-    "Msm": ("nmosHV", 2, 0.5, 1),
-    "Mfix": ("nmosHV", 2, 2, 1),
-    "Mgc": ("pmosHV", 2, 0.5, 1),
+    "Cmax": ("cmim", 16, 16),
+    "Mmax": ("nmosHV", 8, 2, 2),
+    "Mrep": ("nmosHV", 8, 2, 2),
+    "Cset": ("cmim", 18, 18),
+    "Mtail": ("pmosHV", 24, 1, 4),
+    "Mpa": ("pmosHV", 100, 0.45, 10),
+    "Mpb": ("pmosHV", 12, 0.45, 2),
+    "Msd": ("nmosHV", 4, 0.45, 1),
+    "Msm": ("nmosHV", 32, 0.45, 8),
+    "Mfix": ("nmosHV", 5, 2, 2),
+    "Mgc": ("pmosHV", 20, 0.45, 2),
     "Mpbs": ("nmosHV", 10, 2, 2),
     "Mpbd": ("pmosHV", 10, 1, 2),
     "Rcol": ("rppd", 1, 1.54),
@@ -45,37 +47,53 @@ SIZES = {
 
 # Rows from top to bottom. MOS: (size, top bus, bottom bus, gate), a gate marked ^ leaves upwards.
 # npn: ("npn", collector, base, emitter). A pmos well is tied to its top bus.
+# A dummy has drain, gate and source on one net, so that LVS drops it.
 P1 = [
     ("Mps", "vcc", "pkp", "pbias_p"), ("Mps", "vcc", "pkn", "pbias_n"),
     ("Mgc", "vcc", "vgc", "vgc"), ("Mpbd", "vcc", "pbias", "pbias"), ("Mtail", "vcc", "tail", "pbias"),
 ]
+
+# source mirror diodes interleaved, readout followers ABBA between dummies in the pkp well
 P2 = [
-    ("Mlim", "vcc", "col_p", "vgc"), ("Mlim", "vcc", "col_n", "vgc"),
-    ("Mpd", "vcc", "pbias_p", "pbias_p"), ("Mpd", "vcc", "pbias_n", "pbias_n"),
-    ("Mro", "pkp", "clamp_p", "hold_p"), ("Mro", "pkn", "clamp_n", "hold_n"),
-    ("Mpa", "tail", "vee", "avg"), ("Mpb", "tail", "steer", "set"),
+    ("Mlim", "vcc", "lim_p", "vgc"), ("Mlim", "vcc", "lim_n", "vgc"),
+    *[("Mpd_half", "vcc", f"pbias_{side}", f"pbias_{side}") for side in "pnnp"],
+    ("Mro_dummy", "pkp", "pkp", "^pkp"),
+    *[("Mro_half", f"pk{side}", f"clamp_{side}", f"hold_{side}") for side in "pnnp"],
+    ("Mro_dummy", "pkp", "pkp", "^pkp"),
 ]
-# charging followers interdigitated, p and n in turn
-NPN = [("npn", f"col_{side}", f"in{side}", f"hold_{side}") for _ in range(4) for side in "pn"] + [
-    ("npn", "vcc", "inp", "emax"), ("npn", "vcc", "inn", "emax"),
-    ("npn", "vcc", "cm", "set"), ("npn", "vcc", "cm", "set"), ("npn", "crst", "cm", "vrst"),
+
+# charging followers ABBA over both detectors, inside their cascodes, with a dummy at each end
+DUMMY_NPN = ("npn", "vee", "vee", "vee")
+CASCODE = {side: ("npn", f"lim_{side}", f"cb_{side}", f"col_{side}") for side in "pn"}
+NPN = [
+    DUMMY_NPN, CASCODE["p"], CASCODE["n"],
+    *[("npn", f"col_{side}", f"in{side}", f"hold_{side}") for side in "pnnppnnp"],
+    CASCODE["n"], CASCODE["p"], DUMMY_NPN,
 ]
+
+# amp_det: the replica units around the max followers, the collector drop diode at the ends
+REPLICA = ("npn", "cold", "cm", "set")
+DROP = ("npn", "vcc", "vcc", "cold")
+NPN_MAX = [DROP, *[REPLICA] * 4, ("npn", "cold", "inp", "emax"), ("npn", "cold", "inn", "emax"), *[REPLICA] * 4, DROP]
+NPN_REPLICA = [*[REPLICA] * 4, ("npn", "crst", "cm", "vrst"), *[REPLICA] * 4,
+               ("Mpa", "tail", "vee", "emax"), ("Mpb", "tail", "steer", "set")]
+
 N1 = [
     ("Mhb", "hold_p", "vee", "ib"), ("Mhb", "hold_n", "vee", "ib"),
     ("Mrst", "hold_p", "vrst", "rst"), ("Mrst", "hold_n", "vrst", "rst"),
     ("Mcl", "clamp_p", "vee", "^clamp_p"), ("Mcl", "clamp_n", "vee", "^clamp_n"),
-    ("Msrc", "pbias_p", "vee", "ib"), ("Msrc", "pbias_n", "vee", "ib"),
+    *[("Msrc_half", f"pbias_{side}", "vee", "ib") for side in "pnnp"],
     ("Mib", "ib", "vee", "^ib"),
 ]
 N2 = [
-    ("Mmax", "eknee", "vee", "ib"), ("Mrep", "set", "vee", "ib"), ("Msd", "steer", "vee", "^steer"),
+    ("Mmax", "emax", "vee", "ib"), ("Mrep", "set", "vee", "ib"), ("Msd", "steer", "vee", "^steer"),
     ("Msm", "vgc", "vee", "steer"), ("Mfix", "vgc", "vee", "ib"), ("Mpbs", "pbias", "vee", "ib"),
     ("Mrs", "vrst", "vee", "ib"),
 ]
 N3 = [
-    ("bank", ("Rc", "inp", "cm"), ("Rc", "inn", "cm"), ("Ravg", "eknee", "avg"),
-     ("Rknee", "emax", "eknee"), ("Rcol", "vcc", "crst")),
-    ("cap", "Cavg", "avg"),
+    ("bank", ("Rc", "inp", "cm"), ("Rc", "inn", "cm"), ("Rcb", "cb_p", "vcc"), ("Rcb", "cb_n", "vcc"),
+     ("Rcol", "vcc", "crst")),
+    ("cap", "Cmax", "emax"), ("cap", "Cset", "set"),
 ]
 # hold capacitor units, ABBA over BAAB, with a shorted dummy at each end of both rows
 CAPS_TOP = ["dummy", "hold_p", "hold_n", "hold_n", "hold_p", "dummy"]
@@ -341,7 +359,7 @@ class Core:
         self.cells = cells
         self.top = gdstk.Cell("atc_core")
         self.rows = []
-        for index, items in enumerate([P1, P2, NPN, N1, N2, N3]):
+        for index, items in enumerate([P1, P2, NPN, NPN_MAX, NPN_REPLICA, N1, N2, N3]):
             row = Row(self, index)
             for item in items:
                 row.add(item)

@@ -5,7 +5,7 @@
 module burst_la(inp, inn, rst, hold_p, hold_n, average, outp, outn, vee);
     inout inp, inn, rst, hold_p, hold_n, average, outp, outn, vee;
     electrical inp, inn, rst, hold_p, hold_n, average, outp, outn, vee;
-    electrical pole1, pole2;
+    electrical pole1, pole2, col_p, col_n;
 
     // charging follower, Vbe = vbe_1u + n Vt ln(I / 1 uA)
     parameter real vbe_1u = 0.665 from (0:1.2);
@@ -18,7 +18,10 @@ module burst_la(inp, inn, rst, hold_p, hold_n, average, outp, outn, vee);
     parameter real knee_width = 10e-3 from (0:inf);
     parameter real tau_rise = 0.7e-9 from (0:inf);
     parameter real tau_fall = 1.5e-9 from (0:inf);
-    parameter real sharpness = 4 from [1:20];
+
+    // follower collectors, held at v_col by the cascode until the follower draws the limit
+    parameter real v_col = 1.75 from (0:inf);
+    parameter real c_col = 0.2e-12 from [0:inf);
 
     // hold
     parameter real c_hold = 1e-12 from (0:inf);
@@ -37,7 +40,7 @@ module burst_la(inp, inn, rst, hold_p, hold_n, average, outp, outn, vee);
     parameter real f_pole = 3e9 from (0:inf);
 
     real vt, common, half, rectified, rising, tau, steer, limit;
-    real free_p, free_n, charge_p, charge_n, vrst, g_reset, limited, tau_pole;
+    real free_p, free_n, charge_p, charge_n, supply_p, supply_n, vrst, g_reset, limited, tau_pole;
 
     analog begin
         vt = $vt;
@@ -55,11 +58,18 @@ module burst_la(inp, inn, rst, hold_p, hold_n, average, outp, outn, vee);
         steer = 0.5 * (1 + tanh((V(average, vee) - knee) / knee_width));
         limit = i_quiet + (i_loud - i_quiet) * steer;
 
-        // followers, exponential in (input - hold) and held under the limit by the series PMOS
+        // followers, exponential in (input - hold), losing their current as the collector nears the hold
         free_p = 1e-6 * limexp((V(inp, hold_p) - vbe_1u) / n_vt);
         free_n = 1e-6 * limexp((V(inn, hold_n) - vbe_1u) / n_vt);
-        charge_p = free_p / pow(1 + pow(free_p / limit, sharpness), 1 / sharpness);
-        charge_n = free_n / pow(1 + pow(free_n / limit, sharpness), 1 / sharpness);
+        charge_p = free_p * tanh(V(col_p, hold_p) / n_vt);
+        charge_n = free_n * tanh(V(col_n, hold_n) / n_vt);
+
+        // collectors: the limiter supplies up to the limit once the collector leaves v_col, and a
+        // follower that draws more pulls its collector down and takes the difference from c_col
+        supply_p = limit * (1 - limexp((V(col_p, vee) - v_col) / n_vt));
+        supply_n = limit * (1 - limexp((V(col_n, vee) - v_col) / n_vt));
+        I(col_p, vee) <+ c_col * ddt(V(col_p, vee)) + charge_p - supply_p;
+        I(col_n, vee) <+ c_col * ddt(V(col_n, vee)) + charge_n - supply_n;
 
         // reset switch
         vrst = common - reset_drop;

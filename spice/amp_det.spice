@@ -5,43 +5,46 @@
 XRc1 inp cm vee rppd w=1u l=38.5u $ 10 kohm, 0.5% of the input lost
 XRc2 inn cm vee rppd w=1u l=38.5u
 
-* max detector and average
-XQmp vcc inp emax vee npn13G2 Nx=1
-XQmn vcc inn emax vee npn13G2 Nx=1
-* The knee is a large current in a small resistor, because the resistor sits in the path
-* that charges the average. With 3 kohm and more there, vgc took 4 ns to turn loud.
-XRknee emax eknee vee rppd w=1u l=6.15u $ 1.6 kohm, puts the dark average 160 mV under the set voltage
-XMmax eknee ib vee vee sg13_hv_nmos w=16u l=2u ng=2 $ 80 uA
-XRavg eknee avg vee rppd w=1u l=3.85u $ 1 kohm
-XCavg avg vee cap_cmim w=7u l=7u $ 74 fF, tau about 0.7 ns with the pair's gate and the knee
+* collector drop, keeps the followers below 0.7 V of Vce (G5)
+XQd vcc vcc cold vee npn13G2 Nx=2
 
-* replica of the detector on the common mode
-XQrp vcc cm set vee npn13G2 Nx=1
-XQrn vcc cm set vee npn13G2 Nx=1
-XMrep set ib vee vee sg13_hv_nmos w=4u l=2u ng=1 $ 20 uA
+* max detector
+* emax follows the larger input within a bit and falls at 40 uA over XCmax and the pair's
+* gate, about 0.6 pF, so a 1010 preamble keeps it up and the guard brings it down in 5 ns.
+XQmp cold inp emax vee npn13G2 Nx=1
+XQmn cold inn emax vee npn13G2 Nx=1
+XCmax emax vee cap_cmim w=16u l=16u $ 0.38 pF
+XMmax emax ib vee vee sg13_hv_nmos w=8u l=2u ng=2 $ 40 uA
+
+* replica of the max detector on the common mode, at 1/8 the current density
+XQrp cold cm set vee npn13G2 Nx=8 $ set sits Vt ln(8), about 55 mV, above the dark emax
+XQrn cold cm set vee npn13G2 Nx=8
+XMrep set ib vee vee sg13_hv_nmos w=8u l=2u ng=2 $ 40 uA
+XCset set vee cap_cmim w=18u l=18u $ 0.49 pF, keeps the pair's source swing off set
 
 * pair against the set voltage
-XMtail tail pbias vcc vcc sg13_hv_pmos w=20u l=1u ng=2 $ 100 uA
-XMpa vee avg tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ sg13_hv table: gm/ID 12 at 0.5 uA/um
-XMpb steer set tail tail sg13_hv_pmos w=100u l=0.5u ng=10
+* The set side is eight times narrower, which adds to the knee, so the dark leaves
+* under 10% of the tail on the steered side.
+XMtail tail pbias vcc vcc sg13_hv_pmos w=24u l=1u ng=4 $ 120 uA
+XMpa vee emax tail tail sg13_hv_pmos w=100u l=0.45u ng=10
+XMpb steer set tail tail sg13_hv_pmos w=12u l=0.45u ng=2
 
 * steered current into the vgc diode
-XMsd steer steer vee vee sg13_hv_nmos w=2u l=0.5u ng=1 $ small gates for a fast steer node
-XMsm vgc steer vee vee sg13_hv_nmos w=2u l=0.5u ng=1
-XMfix vgc ib vee vee sg13_hv_nmos w=2u l=2u ng=1 $ 10 uA floor
-XMgc vgc vgc vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 $ 15 to 21 uA quiet, 50 to 53 uA loud
+* vgc idles at about 0.1 mA, so the limit sits above the followers' own current in the dark.
+* The 1:8 mirror dumps up to 0.9 mA into vgc, which reaches its loud level about 1.2 ns
+* after the first loud bit.
+XMsd steer steer vee vee sg13_hv_nmos w=4u l=0.45u ng=1
+XMsm vgc steer vee vee sg13_hv_nmos w=32u l=0.45u ng=8 $ 1:8
+XMfix vgc ib vee vee sg13_hv_nmos w=5u l=2u ng=2 $ 25 uA floor
+XMgc vgc vgc vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2 $ about 0.1 mA dark, 0.4 mA loud
 
 * tail bias
 XMpbs pbias ib vee vee sg13_hv_nmos w=10u l=2u ng=2 $ 50 uA
 XMpbd pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 
 * reset level
-* The sink is larger than both quiet limits together, so while rst is high the charging
-* followers sit in their limit and Qrst sets vrst. The holds end the reset 170 to 230 mV
-* below the dark hold. They leave the limit close to the first bit, 0.8 ns after rst falls
-* (after it at slow_cold, as it arrives at tt, shortly before it at fast_hot).
-* A shallower reset lets the followers leave the limit in the dark (0.6 mA sink: 3.2% at
-* 8 ns and 10 mVpp at tt instead of 1.1%). A deeper one raises the off follower's Vce.
+* The sink is larger than both limits in the dark together, so while rst is high Qrst
+* sets vrst and the holds end the reset below the dark hold.
 XRcol vcc crst vee rppd w=1u l=1.54u $ 400 ohm, keeps Qrst out of saturation at 1 mA
 XQrst crst cm vrst vee npn13G2 Nx=1
 XMrs vrst ib vee vee sg13_hv_nmos w=200u l=2u ng=20 $ 1 mA

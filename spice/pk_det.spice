@@ -4,9 +4,13 @@
 .subckt pk_det in rst vgc vrst pk hold col clamp ib vcc vee
 
 * charging path
-XMlim col vgc vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 $ 10x the vgc diode, limit 0.15 to 0.21 mA quiet, 0.50 to 0.53 mA loud
-* XMlim is kept narrow because its gate is most of the load on vgc, and the off side's
-* collector kicks vgc through Cgd when a loud burst starts.
+XMlim lim vgc vcc vcc sg13_hv_pmos w=80u l=0.45u ng=8 $ 4x the vgc diode, 0.35 to 0.4 mA quiet, 1.4 to 1.5 mA peak loud
+* The cascode holds col one Vbe under vcc, so the follower's base-collector junction
+* stays under 0.4 V forward through the reset and the dark, and the input no longer
+* supplies a saturated follower's base current (G2). While XMlim limits, the cascode
+* saturates instead, and its extra base current comes from vcc through XRcb.
+XQcas lim cb col vee npn13G2 Nx=2 $ up to 1.5 mA
+XRcb vcc cb vee rppd w=1u l=38.5u $ 10 kohm, caps the cascode's saturation base current
 * The kit draws npn13G2 mismatch as a 10% spread of emitter area whatever Nx is, so
 * the follower is four separate units. That halves sigma(Vbe) to 1.3 mV.
 XQch1 col in hold vee npn13G2 Nx=1 $ npn_table: Vbe 0.665 V at 1 uA, so 0.63 V at 0.25 uA a unit
@@ -26,7 +30,7 @@ XC4 hold vee cap_cmim w=12.9u l=12.9u
 XMhb hold ib vee vee sg13_hv_nmos w=2u l=20u ng=1 $ 1 uA, WL 40 um2, Vov 0.4 V (sg13_hv table: 5 uA/um at 1.05 V)
 
 * reset
-XMrst hold rst vrst vee sg13_hv_nmos w=40u l=0.45u ng=8 $ Ron about 120 ohm, so the quiet limit drops only 20 to 30 mV across it
+XMrst hold rst vrst vee sg13_hv_nmos w=40u l=0.45u ng=8 $ Ron about 120 ohm
 
 * readout source follower
 * We use an lv PMOS because an hv one needs 0.69 to 0.92 V of |Vgs| at 0.8 mA, more

@@ -130,6 +130,49 @@ def test_reset_switch_transition():
     assert found[2] == pytest.approx(width, rel=0.03)
 
 
+def limited_follower(limit, c_col, v_col=1.8, c_hold=1.2e-12, sink=0.9e-6):
+    """A follower that pulls its collector from v_col down to the hold in 0.2 ns, then charges at the limit."""
+    time = np.arange(0, 1.2e-9, 5e-12)
+    col = np.where(time < 0.2e-9, v_col - 2.5 * time / 0.2e-9 * 0.2, v_col - 0.5 + 0.3e9 * (time - 0.2e-9))
+    current = limit + c_col * -np.gradient(col, time) - sink
+    hold = 1.2 + np.cumsum(current) * 5e-12 / c_hold
+    return time, hold, col
+
+
+def test_collector_limit_and_capacitance():
+    time, hold, col = limited_follower(450e-6, 0.15e-12)
+    limit, c_col = model_fit.collector(time, hold, col, 1.2e-12, 0.9e-6, 1.8, 0.0, 1.2e-9)
+    assert limit == pytest.approx(450e-6, rel=0.02)
+    assert c_col == pytest.approx(0.15e-12, rel=0.05)
+
+
+def test_collector_needs_a_limited_follower():
+    time, hold, col = limited_follower(450e-6, 0.15e-12)
+    with pytest.raises(model_fit.FitError, match="fewer than 5"):
+        model_fit.collector(time, hold, np.full_like(col, 1.8), 1.2e-12, 0.9e-6, 1.8, 0.0, 1.2e-9)
+    with pytest.raises(model_fit.FitError, match="length"):
+        model_fit.collector(time, hold, col[:-1], 1.2e-12, 0.9e-6, 1.8, 0.0, 1.2e-9)
+    with pytest.raises(model_fit.FitError):
+        model_fit.collector(time, 2.4 - hold, col, 1.2e-12, 0.9e-6, 1.8, 0.0, 1.2e-9)
+
+
+def test_peak_charging():
+    time, hold, col = limited_follower(450e-6, 0.15e-12)
+    peak = model_fit.peak_charging(time, hold, col, 1.2e-12, 0.9e-6, 0.15e-12, 0.3e-9, 1.0e-9)
+    assert peak == pytest.approx(450e-6, rel=0.01)
+    with pytest.raises(model_fit.FitError, match="length"):
+        model_fit.peak_charging(time, hold[:-1], col, 1.2e-12, 0.9e-6, 0.15e-12, 0.3e-9, 1.0e-9)
+    with pytest.raises(model_fit.FitError):
+        model_fit.peak_charging(time, hold, col, 1.2e-12, 0.9e-6, 0.15e-12, 2e-9, 3e-9)
+
+
+def test_dc_charging_is_the_smaller_current():
+    vbe_1u, n_vt, limit = 0.63, 0.0265, 400e-6
+    low, high = vbe_1u + n_vt * math.log(20), vbe_1u + n_vt * math.log(2000)
+    assert model_fit.charging(low, vbe_1u, n_vt, limit) == pytest.approx(20e-6, rel=1e-6)
+    assert model_fit.charging(high, vbe_1u, n_vt, limit) == pytest.approx(limit, rel=1e-6)
+
+
 def test_acquisition_stimulus_levels():
     text = model_fit.acquire_text()
     for (start, end, amplitude) in model_fit.segments():

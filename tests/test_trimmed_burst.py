@@ -121,41 +121,19 @@ def test_quiet_figures_of_a_flat_output(capsys):
     assert "duty_pct = nan" in printed and "bit_errors = 8\n" in printed
 
 
-def test_trapezoidal_method_only_when_asked():
-    from burstla import trimmed_burst
-
-    plain = trimmed_burst.deck("header.spice", "cells.spice", 1.2)
-    trap = trimmed_burst.deck("header.spice", "cells.spice", 1.2, method="trap")
-    assert "method=trap" not in plain
-    assert ".options method=trap" in trap
-
-
-def fake_runs(monkeypatch, tmp_path, first_log):
+def test_a_stopped_run_fails_the_bench(monkeypatch, tmp_path):
     from burstla import trim_bench, trimmed_burst
 
     decks = []
 
     def simulate(folder, name, text, minutes=None):
         decks.append(text)
-        if len(decks) == 1:
-            (folder / f"{name}.log").write_text(first_log)
-            raise trim_bench.BenchError("ngspice failed (Error)")
-        raise trim_bench.BenchError("second run stops here")
+        raise trim_bench.BenchError("ngspice failed (timestep too small)")
 
     monkeypatch.setattr(trim_bench, "signoff_environment", lambda: ("h.spice", "c.spice", tmp_path, 1.2))
     monkeypatch.setattr(trim_bench, "link_library", lambda folder: None)
     monkeypatch.setattr(trim_bench, "simulate", simulate)
-    return trimmed_burst.main(), decks
-
-
-def test_a_stopped_run_is_repeated_with_trapezoidal_integration(monkeypatch, tmp_path):
-    status, decks = fake_runs(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 3.801e-07\n")
-    assert status == 1
-    assert len(decks) == 2
-    assert "method=trap" not in decks[0] and ".options method=trap" in decks[1]
-
-
-def test_other_failures_are_not_repeated(monkeypatch, tmp_path):
-    status, decks = fake_runs(monkeypatch, tmp_path, "Error: unknown subckt\n")
-    assert status == 1
+    assert trimmed_burst.main() == 1
     assert len(decks) == 1
+    assert "method=trap" not in decks[0]
+

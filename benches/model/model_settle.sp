@@ -10,7 +10,9 @@ Btp tp 0 V = {vdd} - 0.6 + 0.5 * (vfirst * v(stim_first) + vpp * v(stim_second))
 Btn tn 0 V = {vdd} - 0.6 - 0.5 * (vfirst * v(stim_first) + vpp * v(stim_second))
 Rtp tp inp 50
 Rtn tn inn 50
-Brst rst 0 V = {vdd} * v(stim_reset)
+* tester, 50 ohm
+Brst rstsrc 0 V = {vdd} * v(stim_reset)
+Rrst rstsrc rst 50
 
 Nmodel inp inn rst hold_p hold_n average outp outn 0 atc_model
 

@@ -5,8 +5,8 @@ line terminal, built as a hard macro in IHP SG13G2. It takes the DC-coupled diff
 finds each burst's decision threshold within a few bits and drives a CML output. The threshold comes from
 two identical top-peak detectors, one on each input leg, whose charging current follows the burst's
 amplitude: an amplitude detector drives an sg13_hv PMOS in series with each charging follower, so a loud
-burst charges the hold capacitors fast and a quiet one charges them from a deep, current-limited reset
-without overshoot. The difference of the
+burst charges the hold capacitors within its first bit, while in the dark and through the reset the
+followers carry only their own current under an npn13G2 cascode, out of saturation. The difference of the
 held peaks is the burst's offset, and it is taken off at the limiter input, so the followers' Vbe cancels
 and only mismatch is left. A 5-bit current DAC at the limiter input trims that, under a small
 successive-approximation search in SystemVerilog.
@@ -28,12 +28,15 @@ successive-approximation search in SystemVerilog.
 
 The main figure is clean data from the 16th preamble bit of a 10 mVpp burst that follows a 600 mVpp burst.
 
-The ATC core (both peak detectors and the amplitude detector, 56 devices) is drawn by one gdstk script,
+The ATC core (both peak detectors and the amplitude detector, 60 devices) is drawn by one gdstk script,
 layout/atc_core.py, from the kit's npn13G2 cells and its MOS, rppd and cap_cmim PCells. It covers
-16,725 um2. The eight hold-capacitor units sit in one common-centroid array (ABBA over BAAB) with a dummy
-at each end, the charging followers are interdigitated across both detectors, and the matched pairs of
-each detector sit side by side in one orientation. signoff finds no DRC error, matches it against the
-schematic and extracts its capacitance, and every bench simulates the extracted core.
+116.4 x 204.9 um (23,375 um2). The eight hold-capacitor units sit in one common-centroid array (ABBA over
+BAAB) with a dummy at each end. The charging followers are interdigitated across both detectors (p n n p
+twice) between their cascodes, with an npn dummy at each end, the readout followers are split p n n p
+with a shorted dummy at each end, and the two detectors' source mirrors are split and interleaved.
+signoff finds no DRC error (it runs no antenna rules, and density rules only on cells marked for them),
+matches the core against the schematic and extracts its capacitance, and every bench simulates the
+extracted core.
 
 ![ATC core layout](doc/plots/atc_core_layout.png)
 The datasheet (doc/datasheet.rst) describes the blocks, pins, burst timing, trim procedure and model, and
