@@ -257,20 +257,24 @@ obeys
 
    C dv(hold)/dt = I(v(in) - v(hold)) - I_sink + (vrst - v(hold)) g(rst) + C_inj d(rst)/dt
 
-where the follower's current I rises as 1 uA exp((v(in) - v(hold) - Vbe1) / nVt) and is held under the
-charging limit by a smooth minimum, g(rst) is the reset switch's conductance (1/r_on when rst is high,
-turning off around rst_on), vrst sits reset_drop below the input common mode, and C_inj stands for the
-charge that the switch puts on the hold as rst falls. The amplitude detector rectifies the input as
-Vt ln cosh(d / 2Vt), averages it with one time constant for a rising and another for a falling amplitude,
-and steers the charging limit between i_quiet and i_loud along a tanh of the average. The limiter is a
-gain on the input less the threshold v(hold_p) - v(hold_n), a tanh limit and two equal poles.
+where the follower's current I rises as 1 uA exp((v(in) - v(hold) - Vbe1) / nVt) and falls off as
+tanh(Vce / nVt) when its collector nears the hold. Each follower's collector is a node of its own, with the
+capacitance c_col of the cascode's emitter. The limiter feeds it up to the charging limit once it leaves
+its dark level v_col, so a follower that draws more pulls its collector down and takes the rest from
+c_col, as the transistors do in a loud burst's first bit. g(rst) is the reset switch's conductance (1/r_on
+when rst is high, turning off around rst_on), vrst sits reset_drop below the input common mode, and C_inj
+stands for the charge that the switch puts on the hold as rst falls. The amplitude detector rectifies the
+input as Vt ln cosh(d / 2Vt), averages it with one time constant for a rising and another for a falling
+amplitude, and steers the charging limit between i_quiet and i_loud along a tanh of the average. The
+limiter is a gain on the input less the threshold v(hold_p) - v(hold_n), a tanh limit and two equal poles.
 
 The model bench (bench model, every corner) fits every parameter from three decks in benches/model,
 run on the transistor netlists at that corner. hold.sp pulls a DC current from the p hold (the
 follower's Vbe against current), drives a current pulse into it and watches the droop after it (hold
 capacitance and sink), and sweeps rst at DC (the switch). acquire.sp runs 1010 preambles at 10, 600, 0,
-25, 50, 100 and 200 mVpp with resets inside them (the charging limits from the hold's slope, the steering
-from vgc, the reset level and the injection step). limiter.sp runs the whole signal path at AC and, with
+25, 50, 100 and 200 mVpp with resets inside them (the steering
+from vgc, the quiet limit and c_col by a least-squares fit over the limited samples of the first loud bit,
+the loud limit from the peak current after the loud reset, the reset level and the injection step). limiter.sp runs the whole signal path at AC and, with
 the holds in reset, at DC (gain at 625 MHz, bandwidth and limiting level). The bench then runs the model
 and the transistor atc_settle on the same sequence at 10 and 600 mVpp and compares the time after the
 first bit at which the threshold error enters the 15% band for good, read from the held difference on
@@ -301,27 +305,28 @@ both. The table and the plot below are from the model bench of the CI run named 
      - 1.932 / 1.978 ns
      - 15.7%
 
-The model is slowest against the transistors at 600 mVpp at slow_cold, where the real charging limit
-falls as the hold climbs and the series PMOS leaves saturation, while the model's limit stays at the
-value read over a 300 ps window early in the climb.
+The model settles faster than the transistors at 600 mVpp at every corner, because its loud limit is the
+peak current read after the loud reset, an upper figure for the loud limit that vgc reaches only 1.2 to
+1.4 ns after the first bit.
 
 Acquisition sweep
    ``make model-records`` fits the model at each corner through the model bench and runs it over 12
    amplitudes from 10 to 600 mVpp, each after a burst at 10 and at 600 mVpp, and reads the largest
    threshold error over the preamble periods that start 4, 8 and 12.8 ns after the first bit
    (doc/model_sweep.csv). The extracted core's points come from the transistor runs of the same model
-   bench. The recorded tables were made by ``python3 -m burstla.model_records --fitted
-   build/signoff/burst_la`` in the clone of the CI run named under Performance, so they use that run's
-   fits rather than fitting again.
+   bench. The recorded tables were made by ``make model-records`` in the working tree of the second
+   revision, which fits the model again at each corner (settle_err_pct 16.6, 12.2 and 19.1% at tt,
+   slow_cold and fast_hot in that fit).
 
 .. image:: plots/acquisition_sweep.png
    :alt: Largest threshold error against amplitude at 4, 8 and 12.8 ns, model and extracted core
 
-At every corner the model's largest error stays within 5.4% at 4 ns, 3.4% at 8 ns and 2.3% at 12.8 ns
-over the whole range, and the burst before (10 or 600 mVpp) makes no difference, because the reset
-clears it. The extracted core reads 3.4 to 7.3% at 4 ns, 2.4 to 4.8% at 8 ns and 2.1 to 3.9% at 12.8 ns
-at 10 and 600 mVpp. The model's error is mostly the holds' ripple between peaks. It has no offset between the two holds,
-which the extracted core has from its layout, so it reads a little lower than the core.
+At every corner the model's largest error stays within 9.2% at 4 ns, 5.8% at 8 ns and 3.7% at 12.8 ns
+over the whole range, and the burst before (10 or 600 mVpp) moves it by at most 0.02 points, because the
+reset clears it. The extracted core reads 6.2 to 9.2% at 4 ns, 4.4 to 6.4% at 8 ns and 3.1 to 4.7% at
+12.8 ns at 10 and 600 mVpp. The quiet bursts are the slow ones now, as the followers climb on their own
+exponential law after the reset. The model has no offset between the two holds, which the extracted core
+has from its layout, so it reads a little lower than the core.
 
 Long burst sequences
    The same target runs 1,000 bursts at each corner, their amplitudes drawn log-uniform between 10 and
@@ -339,19 +344,19 @@ Long burst sequences
      - That burst, and the one before it
    * - tt
      - 0
-     - -1.8%
-     - 202 mVpp after 21 mVpp
+     - -3.6%
+     - 11 mVpp after 513 mVpp
    * - slow_cold
      - 0
-     - +1.8%
-     - 10 mVpp after 439 mVpp
+     - -3.5%
+     - 12 mVpp after 584 mVpp
    * - fast_hot
      - 0
-     - -2.2%
-     - 11 mVpp after 132 mVpp
+     - -3.7%
+     - 11 mVpp after 513 mVpp
 
-No burst carried an error, and the threshold error at bit 16 stayed within 2.2% of the swing, so in the
-model the acquisition does not depend on the burst before.
+No burst carried an error, and the threshold error at bit 16 stayed within 3.7% of the swing. The worst
+bursts are the quietest, whatever came before them.
 
 ATC core layout
 ---------------
@@ -359,13 +364,15 @@ ATC core layout
 .. image:: plots/atc_core_layout.png
    :alt: Layout of the ATC core
 
-The core covers 110.7 x 154.0 um (16,725 um2) and holds 56 devices of the schematic. The eight 0.25 pF
-hold units of the two detectors sit in one common-centroid array (ABBA over BAAB) with a shorted dummy
-at each end of both rows, over a vee plate on Metal5. The charging followers' units alternate between
-the detectors, and each detector's matched pairs (readout source and its mirror, readout follower, hold
-bias sink) sit side by side in one orientation. hold_p and hold_n carry 77 and 79 fF of wiring, with at
-most 2.6 fF to the inputs. The plot is made from the GDS by ``make layout``; DRC, LVS and extraction are
-signoff's own, in the run named above.
+The core covers 116.4 x 204.9 um (23,375 um2) and holds 60 devices of the schematic, drawn by
+layout/atc_core.py. The eight 0.25 pF hold units of the two detectors sit in one common-centroid array
+(ABBA over BAAB) with a shorted dummy at each end of both rows, over a vee plate on Metal5. The charging
+followers sit p n n p p n n p between the two detectors' cascodes, with an npn dummy at each end. The
+readout followers are split into halves p n n p with a shorted dummy at each end, and the two source
+mirrors are split and interleaved the same way. In amp_det the max followers sit between eight replica
+units, with a collector-drop unit at each end. The plot is made from the GDS by ``make layout``. DRC, LVS
+and extraction are signoff's own, in the run named under Performance. signoff's DRC runs no antenna rules,
+and density rules only on cells marked for them.
 
 Trim
 ----

@@ -293,13 +293,14 @@ A smaller reset sink left the followers out of limit
 The recorded study (``make gate-study``, doc/gate_study.csv) runs atc_settle and a shortened
 burst_duty at tt, slow_cold and fast_hot with the gate adaptive, held at its loud level, held at its
 quiet level and held fully on, at 5, 10 and 600 mVpp, on the schematic core. In the first cut a gate
-held loud or fully on was as good at 10 mVpp and better at 600 mVpp. With the current detector every
+held loud or fully on was as good at 10 mVpp and better at 600 mVpp. With the first release's detector every
 held setting is worse than the adaptive gate at 10 or at 600 mVpp at every corner, by the threshold
 error at 2, 4 and 8 ns. The margin is smallest at fast_hot, where the quiet-held gate trails at 600 mVpp
 by 0.13 to 0.44 points. No setting shows overshoot of the hold, so the quiet limit earns its place
 through a deep, current-limited reset and a climb that is still limited when the burst starts, rather
-than by avoiding overshoot. The study's Vce column is empty for the current detector, because the Vce
-probes now follow the extracted core's net names.
+than by avoiding overshoot. The study's Vce column is empty for the later detectors, because the Vce
+probes follow the extracted core's net names. The table's ``current`` rows now hold the second revision
+(see Second revision), and the first release's rows are no longer in it.
 
 Self-heating stopped a trimmed run at -40 C
    trimmed_burst at slow_cold, mismatch sample 3, stops with "timestep too small" at the loud burst's first
@@ -402,6 +403,18 @@ A loud burst settles on the dark limit, not on the attack
    holds the gate loud and the guard returns it to quiet in about 5 ns. A set node fed at 2.5 uA followed
    the pair's source swing up by 150 mV and cancelled the steering, so the replica runs at 40 uA with
    0.49 pF on set.
+
+The adaptive gate no longer earns its place
+   ``make gate-study`` was rerun on the revised detector (schematic core, doc/gate_study.csv, rows
+   ``current``). At 10 mVpp every gate setting reads the same threshold error within 0.01 points, because
+   the hot quiet limit does not bind. At 600 mVpp the adaptive gate beats the gate held at its quiet level
+   by only 0.49, 0.52 and 0.44 points at 2 ns (tt, slow_cold, fast_hot), against the 2 points asked for,
+   and the gate held loud or fully on beats the adaptive gate by 0.9 to 1.3 points. Even a perfect attack
+   would not reach 2 points, because the fully-on gate itself is only 1.5 to 1.7 points ahead of the quiet
+   one: with the followers carrying their own current through the reset, the quiet level already
+   settles a loud burst inside 2 ns. No setting shows overshoot. As long as follower_vbc holds, the
+   amplitude detector can only speed the loud bursts' later bits, and it does that 1.2 to 1.4 ns late.
+   The shortfall stands in signoff/pending.
 
 amp_det's followers were the highest Vce in the design
    The replica follower reached 1.477 V at slow_cold and 2.625 V. The max and replica followers now hang

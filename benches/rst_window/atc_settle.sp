@@ -21,7 +21,9 @@ Btp tp 0 V = {vdd} - 0.6 + 0.5 * (vfirst * v(stim_first) + vpp * v(stim_second))
 Btn tn 0 V = {vdd} - 0.6 - 0.5 * (vfirst * v(stim_first) + vpp * v(stim_second))
 Rtp tp inp 50
 Rtn tn inn 50
-Brst rst 0 V = {vdd} * v(stim_reset)
+* tester, 50 ohm
+Brst rstsrc 0 V = {vdd} * v(stim_reset)
+Rrst rstsrc rst 50
 
 xatc inp inn rst pkp pkn ib_atc vcc_atc 0 atc_core
 xls inp inn lsp lsn ib_ls vcc_ls 0 lvl_shift
@@ -38,7 +40,7 @@ Vclamp clamp_copy clamp_rep 0
 XMclamp clamp_rep clamp_rep 0 0 sg13_hv_nmos w=12u l=0.45u ng=2
 
 * only nets that are labelled in the core's top cell
-.save v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn)
+.save v(tp) v(tn) v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn)
 .save v(xatc.hold_p) v(xatc.hold_n) v(xatc.vgc) v(xatc.vrst)
 .save v(xatc.col_p) v(xatc.col_n) v(xatc.clamp_p) v(xatc.clamp_n) v(xls.clp) v(xls.cln) v(xls.colp) v(xls.coln) v(xls.ep) v(xls.en)
 .save i(vatc) i(vls) i(vclamp)
@@ -56,6 +58,8 @@ let hold_n = v(xatc.hold_n)
 let pk_ma = 1e3 * i(vclamp)
 let vce_ch_p = v(xatc.col_p) - v(xatc.hold_p)
 let vce_ch_n = v(xatc.col_n) - v(xatc.hold_n)
+let vbc_ch_p = v(inp) - v(xatc.col_p)
+let vbc_ch_n = v(inn) - v(xatc.col_n)
 let vce_ls_p = v(xls.colp) - v(xls.ep)
 let vce_ls_n = v(xls.coln) - v(xls.en)
 let vsd_ro_p = v(pkp) - v(xatc.clamp_p)
@@ -64,7 +68,7 @@ let vsd_ls_p = v(lsp) - v(xls.clp)
 let vsd_ls_n = v(lsn) - v(xls.cln)
 let icc_atc = -1e3 * i(vatc)
 let icc_ls = -1e3 * i(vls)
-wrdata atc_settle.dat v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn) hold_p hold_n pk_ma v(xatc.vgc) v(xatc.vrst) vce_ch_p vce_ch_n vce_ls_p vce_ls_n icc_atc icc_ls vsd_ro_p vsd_ro_n vsd_ls_p vsd_ls_n
+wrdata atc_settle.dat v(tp) v(tn) v(inp) v(inn) v(lap) v(lan) v(lsp) v(lsn) v(pkp) v(pkn) hold_p hold_n pk_ma v(xatc.vgc) v(xatc.vrst) vce_ch_p vce_ch_n vbc_ch_p vbc_ch_n vce_ls_p vce_ls_n icc_atc icc_ls vsd_ro_p vsd_ro_n vsd_ls_p vsd_ls_n
 rusage time
 .endc
 .end
