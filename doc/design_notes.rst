@@ -418,7 +418,11 @@ The adaptive gate no longer earns its place
 
 amp_det's followers were the highest Vce in the design
    The replica follower reached 1.477 V at slow_cold and 2.625 V. The max and replica followers now hang
-   under a diode-connected npn13G2 (Nx = 2), which puts about 0.6 V across each.
+   under a diode-connected npn13G2 (Nx = 2), which puts about 0.6 V across each. The CI run of commit
+   21c4675 then found Qrst highest, at 1.405 V (burst_duty, slow_cold, 2.625 V), because the followers
+   now push 0.34 mA each into vrst during the reset and Qrst's current and collector drop fall with it.
+   Its collector resistor went from 400 to 600 ohm, and a working-tree run of the same bench read
+   1.395 V, with the driver pair next at 1.383 V.
 
 The trimmed burst's stopped sample runs through
    With the cascode and the hot gate the followers no longer sit in hard saturation at -40 C. In a

@@ -41,7 +41,7 @@ SIZES = {
     "Mgc": ("pmosHV", 20, 0.45, 2),
     "Mpbs": ("nmosHV", 10, 2, 2),
     "Mpbd": ("pmosHV", 10, 1, 2),
-    "Rcol": ("rppd", 1, 1.54),
+    "Rcol": ("rppd", 1, 2.31),
     "Mrs": ("nmosHV", 200, 2, 20),
 }
 

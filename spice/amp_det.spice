@@ -45,7 +45,7 @@ XMpbd pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 * reset level
 * The sink is larger than both limits in the dark together, so while rst is high Qrst
 * sets vrst and the holds end the reset below the dark hold.
-XRcol vcc crst vee rppd w=1u l=1.54u $ 400 ohm, keeps Qrst out of saturation at 1 mA
+XRcol vcc crst vee rppd w=1u l=2.31u $ 600 ohm, keeps Qrst out of saturation at 1 mA and its Vce under 1.4 V in the reset
 XQrst crst cm vrst vee npn13G2 Nx=1
 XMrs vrst ib vee vee sg13_hv_nmos w=200u l=2u ng=20 $ 1 mA
 .ends amp_det
