@@ -149,11 +149,11 @@ A burst starts with a 1010 preamble and follows a 25.6 ns guard in which the inp
 for 5 ns in each guard and falls 0.8 ns before the burst's first bit. The threshold is within 15% of the
 swing 8 ns after the first bit, and the data are clean from the 16th bit.
 
-Once rst falls, both holds climb toward the dark level at their current limit, so the time from the
+Once rst falls, both holds climb toward the dark level on the followers' own current, so the time from the
 fall of rst to the first bit decides how far the threshold still has to travel when the burst starts.
 ``make rst-window`` moves the fall from 0 to 4.8 ns before the first bit with rst high for 5 ns, and
-the length from 2.5 to 10 ns with the fall 0.8 ns before, at tt, slow_cold and fast_hot, on the circuit
-of the CI run named under Performance (extracted ATC core, the other blocks schematic; doc/rst_window.csv).
+the length from 2.5 to 10 ns with the fall 0.8 ns before, at tt, slow_cold and fast_hot, on the first
+release's circuit (extracted ATC core, the other blocks schematic; doc/rst_window.csv).
 Each value below is the worst over the three corners, and no run gave a bit error.
 
 .. list-table::
@@ -190,29 +190,27 @@ at 4.8 ns. With the fall 0.8 ns before, they hold for every length tested: at 2.
 threshold sits low and lengthens the ones, so the duty cycle rises as row 4 loses its margin. When rst
 falls at the first bit, the n hold's charging followers reach a Vce of 1.53 V at slow_cold and 2.375 V,
 and that setting was not run at 2.625 V, where row npn_vce is judged. rst should therefore fall 0.8 to
-3.2 ns before the first bit and last 2.5 to 10 ns.
+3.2 ns before the first bit and last 2.5 to 10 ns. This sweep was made on the first release's ATC and
+has not been rerun on the second revision.
 
 Performance
 -----------
 
-The table is from ``bash .ci/run`` in a clean clone of commit bc3d49a (2026-12-20), which ended SIGNOFF OPEN for both
-configurations in 25 minutes (``make datasheet-plots`` writes it from that run). The ATC core is simulated
-from its extracted layout and the other blocks from their schematics, and row model_settling compares the
-Verilog-A model with them. Each cell is the value nearest its limit over the run's amplitudes, supplies,
-preamble periods and mismatch samples at that corner. A row with one corner runs there alone, the logic
-rows run once, and supply_current is the specification's figure at 2.5 V and the typical corner.
+The table is from ``bash .ci/run`` in a clean clone of commit fea0143 (2026-12-20), which ended SIGNOFF OPEN
+for both configurations in 26 minutes (``make datasheet-plots`` writes it from that run). The ATC core is
+simulated from its extracted layout and the other blocks from their schematics, and row model_settling
+compares the Verilog-A model with them. Each cell is the value nearest its limit over the run's
+amplitudes, supplies, preamble periods and mismatch samples at that corner. A row with one corner runs
+there alone, the logic rows run once, and supply_current is the specification's figure at 2.5 V and the
+typical corner.
 
 .. include:: signoff_table.rst
 
-Two rows have no figure at slow_cold. In trimmed_burst the second mismatch sample stopped under gear
-at the loud burst's first bit, on a charging follower's self-heating at -40 C. The bench repeated it
-under trapezoidal integration, which ran through with code 17, no bit error and 50.7 to 51.2% from
-bit 16, but signoff voids a run in which a simulation failed, so trimmed_data and trimmed_duty stand in
-signoff/pending. The other two slow_cold samples read 0 errors and 50.5 to 51.5%, and the three fast_hot
-samples 0 errors and 48.5 to 50.5%. The quiet burst's duty cycle is lowest in the first period after
-bit 16 and reaches 50% within a few periods. The drawn core's own configuration reads row 4 at 0.8 to
-4.3% on the extracted core, and signoff holds it open there only because its bench also loads the core
-with schematic blocks (signoff/pending).
+Every row is met except settle_quiet, a project row (see Open items). The trimmed bursts run through at
+every corner: at slow_cold the three samples end on codes 16, 18 and 14 with no bit error and 48.6 to
+50.7% from bit 16, and at fast_hot on codes 14, 18 and 12 with no bit error. The drawn core's own
+configuration reads row 4 on the extracted core at every corner and holds it open only because its bench
+also loads the core with schematic blocks (signoff/pending).
 
 .. image:: plots/burst_duty_tt.png
    :alt: The quiet burst after the loud one at tt: input, lap - lan and output
@@ -293,17 +291,17 @@ both. The table and the plot below are from the model bench of the CI run named 
      - 600 mVpp, model / extracted core
      - Worst difference (row 7, at most 25%)
    * - tt
-     - 0.336 / 0.353 ns
-     - 2.010 / 1.873 ns
-     - 7.3%
+     - 1.925 / 2.028 ns
+     - 0.516 / 0.618 ns
+     - 16.5%
    * - slow_cold
-     - 1.004 / 1.105 ns
-     - 2.116 / 1.800 ns
-     - 17.5%
+     - 1.901 / 1.942 ns
+     - 0.488 / 0.555 ns
+     - 12.0%
    * - fast_hot
-     - 0.422 / 0.501 ns
-     - 1.932 / 1.978 ns
-     - 15.7%
+     - 1.938 / 2.098 ns
+     - 0.547 / 0.676 ns
+     - 19.1%
 
 The model settles faster than the transistors at 600 mVpp at every corner, because its loud limit is the
 peak current read after the loud reset, an upper figure for the loud limit that vgc reaches only 1.2 to
@@ -427,13 +425,13 @@ silent (bench trim, 10 fixed-seed samples at each corner).
 .. image:: plots/trim_residual.png
    :alt: Offset after trim for each mismatch sample at each corner
 
-After the search the offset at the input is at most 0.54, 0.71 and 0.68 mV at tt, slow_cold and
+After the search the offset at the input is at most 0.66, 0.72 and 0.54 mV at tt, slow_cold and
 fast_hot over the ten samples of each (bench trim, the CI run named above, row trim_residual).
 
 Offset before trim
    Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, the CI run named above) the offset
-   that the trim must cancel has a mean of +0.61 codes and a sigma of 4.45 codes, which is +0.9 mV and
-   6.7 mV at the input at 1.5 mV a code. Its 3-sigma spread is -12.7 to +14.0 codes from code 10000,
+   that the trim must cancel has a mean of +0.10 codes and a sigma of 4.13 codes, which is +0.15 mV and
+   6.2 mV at the input at 1.5 mV a code. Its 3-sigma spread is -12.3 to +12.5 codes from code 10000,
    inside the DAC's 16 codes each way (row offset_range). The bench finds the offset as the differential
    current at lap/lan that nulls the output, and counts it in codes by the null current of code 10001.
 

@@ -49,43 +49,46 @@ hand-written SPICE with estimated wire loads. The corners are tt (2.5 V, 27 C), 
 -40 C, wcs passives and HBT) and fast_hot (ff, 2.625 V, 85 C, bcs). What is not met is
 listed in signoff/pending.
 
-The run is `bash .ci/run` in a clean clone of commit bc3d49a on 2026-12-20 (`signoff run` on
-signoff/atc_core.toml and signoff/burst_la.toml). Both configurations ended SIGNOFF OPEN in 25 minutes, and
+The run is `bash .ci/run` in a clean clone of commit fea0143 on 2026-12-20 (`signoff run` on
+signoff/atc_core.toml and signoff/burst_la.toml). Both configurations ended SIGNOFF OPEN in 26 minutes, and
 every planted fault was caught: the layout fault by LVS, the sub_net fault by main_data_tt, the ch_stage
 fault by limiter_gain and the sar_trim fault by the logic bench. Each cell gives the value nearest its
 limit over the run's amplitudes, supplies, periods and samples at that corner. doc/datasheet.rst has the
-table of every row, generated from the same run. A second clean-clone run, on commit 78145ce, which adds the
-datasheet and its generators, ended the same way in 29 minutes.
+table of every row, generated from the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Main function: bit errors from bit 16 of 10 mVpp after 600 mVpp | 0 | 0 | 0 | 0 |
-| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 49.4% | 49.1% | 50.3% |
+| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 50.5% | 50.4% | 50.7% |
 | 2: errors over 127-bit PRBS7, 10 and 600 mVpp | 0 | 0 | 0 | 0 |
 | 3: output swing | at least 400 mVppd | 527 | 517 | 528 |
-| 3: 20-80% rise / fall | at most 130 ps | 25 / 26 | 20 / 20 | 34 / 37 |
-| 4: threshold error 8 ns after burst start, extracted core | at most 15% | 2.6% | 2.1% | 4.3% |
-| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.54 | 0.71 | 0.68 |
-| 6: supply current at 2.5 V | at most 31 mA | 21.1 | | |
-| 7: model's settling time against the transistors' | within 25% | 7.3% | 17.5% | 15.7% |
-| npn13G2 Vce at 2.625 V | at most 1.5 V | 1.39 | 1.48 | 1.31 |
+| 3: 20-80% rise / fall | at most 130 ps | 25 / 27 | 20 / 20 | 34 / 38 |
+| 4: threshold error 8 ns after burst start, extracted core | at most 15% | 4.0% | 3.6% | 4.9% |
+| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.66 | 0.72 | 0.54 |
+| 6: supply current at 2.5 V | at most 31 mA | 21.4 | | |
+| 7: model's settling time against the transistors' | within 25% | 16.5% | 12.0% | 19.1% |
+| Threshold settling to 15%, 600 mVpp, extracted core | at most 0.8 ns | 0.62 | 0.55 | 0.68 |
+| Threshold settling to 15%, 10 mVpp, extracted core | at most 1.1 ns | 2.03 (missed) | 1.94 (missed) | 2.10 (missed) |
+| Hold overshoot, 600 mVpp | at most 6 mV | 0 | 0 | 0.04 |
+| Charging followers' forward Vbc through the guard and reset | at most 0.4 V | 0.26 | 0.33 | 0.19 |
+| npn13G2 Vce at 2.625 V | at most 1.5 V | 1.32 | 1.40 | 1.26 |
 | Cherry-Hooper peaking | at most 1 dB | 0.27 | 0.35 | 0.11 |
 | Trim DAC step at the input, 625 MHz sine null | 1.35 to 1.65 mV | 1.43 | 1.53 | 1.37 |
-| Main function after the circuit's own trim (5, 3 and 3 samples) | 0 errors, 45 to 55% | 0, 47.5% | 1 of 3 runs voided | 0, 48.5% |
+| Main function after the circuit's own trim (5, 3 and 3 samples) | 0 errors, 45 to 55% | 0, 48.9% | 0, 48.6% | 0, 49.0% |
 | Trim logic: violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, at least 0 | 0, 3.72 ns, 0.11 ns | | |
-| Stretch: row 1 at 5 mVpp | 45 to 55% | 48.8% | 48.4% | 49.2% |
-| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 366 | 334 | 388 |
+| Stretch: row 1 at 5 mVpp | 45 to 55% | 50.7% | 50.4% | 50.8% |
+| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 364 | 333 | 386 |
 
-The project's own rows hold too: the chain gain at 625 MHz is 58.6, 66.2 and 52.1 dB (at least 46),
-pol_sense settles in 1.08, 1.33 and 1.01 ns (at most 2), the DAC's zero is 57, 30 and 65 uV at lap/lan
+The project's own rows hold too: the chain gain at 625 MHz is 58.6, 66.2 and 52.2 dB (at least 46),
+pol_sense settles in 1.08, 1.33 and 1.01 ns (at most 2), the DAC's zero is 57, 31 and 66 uV at lap/lan
 (within 75), the least readout current is 0.46, 0.50 and 0.42 mA (at least 0.35), an rppd gives 4kTR in
-.noise, and the offset before trim (offset_dc, 40 samples at tt) has a 3-sigma spread of -12.7 to +14.0
-codes (within 15). At slow_cold one mismatch sample of trimmed_burst stopped under gear on the charging
-follower's self-heating model; its repeat under trapezoidal integration ran through with no bit error
-and 50.7% from bit 16, but signoff voids a run in which a simulation failed, so trimmed_data and
-trimmed_duty stand in signoff/pending. In the drawn core's own configuration DRC, LVS, extraction and the
-planted layout fault pass, and row 4 reads 0.8 to 4.3% on the extracted core; signoff holds it open there
-because its bench also loads the core with lvl_shift, sub_net and ch_stage, which stay schematic.
+.noise, and the offset before trim (offset_dc, 40 samples at tt) has a 3-sigma spread of -12.3 to +12.5
+codes (within 15). The 10 mVpp settling row is missed: with the charging followers kept out of saturation
+through the reset, a quiet burst's holds climb on the followers' own exponential law, and the design notes
+(Second revision) show that this row and the followers' junction row cannot both hold with this reset
+timing. In the drawn core's own configuration DRC, LVS, extraction and the planted layout fault pass, and
+row 4 is read on the extracted core; signoff holds it open there because its bench also loads the core
+with lvl_shift, sub_net and ch_stage, which are not drawn yet.
 
 The Verilog-A model (model/burst_la.va) is fitted at each corner by the model bench from block benches of
 the same netlists, and carries the records that are too long for CI (`make model-records`): the
@@ -93,8 +96,8 @@ acquisition sweep from 10 to 600 mVpp and 1,000 bursts of random amplitude at ea
 
 ## Running it
 
-Both commands install nothing beyond the Python packages in requirements.txt and work on a fresh machine
-that has the tools listed below.
+These commands install nothing beyond the Python packages in requirements.txt, and work on a fresh machine
+that has the tools listed below. .ci/run also installs Debian's patch package with apt when it is missing.
 
 ```
 make layout          # the ATC core's GDS, its extracted netlist and doc/plots/atc_core_layout.png
@@ -126,22 +129,24 @@ means that everything that failed is on the pending list.
 ## Run times
 
 The table gives each bench's runs in the clean-clone CI run named above, in CPU seconds of one ngspice
-thread with the other runs sharing the 8 cores (and, in that run, two recorded sweeps running at low
-priority beside it). `make cpu-time` sums them after a run.
+thread with the other runs sharing the 8 cores. `make cpu-time` sums them after a run.
 
 | Bench | Runs in CI | Longest run (CPU s) | All runs (CPU minutes) |
 |---|---|---|---|
-| burst_duty | 9 | 279 | 30.7 |
-| trimmed_burst | 11 | 179 | 29.2 |
-| trim | 30 | 72 | 29.1 |
-| prbs | 6 | 305 | 26.5 |
-| atc_settle (extracted core, in both configurations) | 12 | 126 | 19.8 |
-| model | 3 | 191 | 9.0 |
-| logic_flow | 1 | 177 | 3.0 |
-| dac_step | 3 | 51 | 2.2 |
+| trimmed_burst | 11 | 230 | 37.7 |
+| burst_duty | 9 | 248 | 32.0 |
+| trim | 30 | 72 | 29.4 |
+| prbs | 6 | 229 | 21.1 |
+| atc_settle (extracted core, in both configurations) | 12 | 121 | 17.1 |
+| model | 3 | 291 | 11.7 |
+| dac_step | 3 | 68 | 3.2 |
+| logic_flow | 1 | 174 | 2.9 |
 
-The whole `bash .ci/run` took 25 minutes on 8 cores and 144 CPU-minutes of user time, within the aim of
-about 150 CPU-minutes that a 2-core machine needs to stay inside CI's two hours. The design notes (CI run
+The whole `bash .ci/run` took 26 minutes on 8 cores, 171.7 CPU-minutes of user time and 157.1 CPU-minutes
+of simulation by `make cpu-time`, against an aim of about 150 that keeps a 2-core machine inside CI's two
+hours (145 on the first release). Most of the increase is in trimmed_burst (37.7 against 29.2
+CPU-minutes) and the model bench (11.7 against 9.0). Its cause was not looked into and no step limit was
+changed, so the CI time stands in signoff/pending. The design notes (CI run
 time) give the step limits that brought the simulations there.
 
 ## Layout of the repository
