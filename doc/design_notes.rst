@@ -576,7 +576,7 @@ limit read 43.98%, so that period falls by 0.08 to 0.11 points for each doubling
 bench stays at 10 ps. In the trim bench a 500 ps limit gained nothing over 200 ps (31 against 30 s at
 tt sample 2). The trim clock stays at the datasheet's 50 MHz.
 
-trimmed_burst runs at 100 ps with trapezoidal integration. At 200 ps slow_cold sample 3 read 44.54% at
+trimmed_burst runs at 100 ps (under trapezoidal integration when these runs were made, and under gear since the second revision). At 200 ps slow_cold sample 3 read 44.54% at
 bit 16 against 44.55%, in 97 instead of 109 s, but the step also decides which runs complete. At
 100 ps tt sample 1 stops with "timestep too small" at 380.1 ns, on the same npn13G2 of the extracted
 core and at the same moment as slow_cold sample 3 did under gear, and at 200 ps it runs through
