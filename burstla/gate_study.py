@@ -57,16 +57,6 @@ def threshold_error(time, waves, amplitude, offset, start=settle.SECOND_START):
     return settle.worst(settle.limiter_errors(time, waves, start, period_after(offset), amplitude))
 
 
-def overshoot(time, hold, start, count, bit=stimuli.BIT):
-    """Height of a hold's highest point in a burst of `count` bits above its highest point in the last period."""
-    end = start + count * bit
-    burst = (time >= start) & (time <= end)
-    last = (time >= end - 2 * bit) & (time <= end)
-    if not np.any(last):
-        raise WaveError(f"no samples in the last period, {(end - 2 * bit) * 1e9:.2f} to {end * 1e9:.2f} ns")
-    return float(np.max(hold[burst]) - np.max(hold[last]))
-
-
 def peak(time, values, begin, end):
     """Largest value inside [begin, end]."""
     window = (time >= begin) & (time <= end)
@@ -125,7 +115,7 @@ def settle_figures(folder, amplitude):
             raise WaveError(f"{settle.WAVES} lacks {name}")
     start = settle.SECOND_START
     figures = {f"thr_err_{int(at * 1e9)}ns_pct": 100 * threshold_error(time, waves, amplitude, at) for at in TIMES}
-    figures["overshoot_mv"] = 1e3 * max(overshoot(time, waves[hold], start, SETTLE_COUNT) for hold in ("hold_p", "hold_n"))
+    figures["overshoot_mv"] = 1e3 * max(settle.overshoot(time, waves[hold], start, start + SETTLE_COUNT * stimuli.BIT) for hold in ("hold_p", "hold_n"))
     after_reset = start - stimuli.RESET_END
     figures["follower_peak_ma"] = max(peak(time, waves[name], after_reset, start + SETTLE_COUNT * stimuli.BIT)
                                       for name in ("lim_p_ma", "lim_n_ma"))

@@ -104,10 +104,11 @@ def window(time, values, begin, end):
     return values[inside]
 
 
-def overshoot(time, hold, start):
-    """How far a hold rose above the peak level of its last preamble period, in volts (never below zero)."""
-    late = window(time, hold, time[-1] - 2 * BIT, time[-1])
-    return float(np.max(window(time, hold, start, time[-1])) - np.max(late))
+def overshoot(time, hold, start, end=None):
+    """How far a hold rose above the peak level of the last preamble period before end, in volts (never below zero)."""
+    end = time[-1] if end is None else end
+    late = window(time, hold, end - 2 * BIT, end)
+    return float(np.max(window(time, hold, start, end)) - np.max(late))
 
 
 def sag(time, source, node, start):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from burstla import gate_study
+from burstla import gate_study, settle
 from burstla.stimuli import BIT
 from burstla.wave import WaveError
 
@@ -58,19 +58,19 @@ def rising_hold(peak_at, height):
 
 def test_overshoot_of_a_bump():
     time, hold = rising_hold(4e-9, 0.004)
-    assert gate_study.overshoot(time, hold, START, 32) == pytest.approx(0.004, rel=0.02)
+    assert settle.overshoot(time, hold, START, START + 32 * BIT) == pytest.approx(0.004, rel=0.02)
 
 
 def test_no_overshoot_while_still_rising():
     time = np.arange(0.0, START + 40 * BIT, STEP)
     hold = 1.0 + 1e6 * np.maximum(time - START, 0) * 1e-3
-    assert gate_study.overshoot(time, hold, START, 32) == pytest.approx(0.0, abs=1e-12)
+    assert settle.overshoot(time, hold, START, START + 32 * BIT) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_overshoot_ignores_the_guard_and_the_time_after_the_burst():
     time, hold = rising_hold(2e-9, 0.0)
     hold = hold + 0.05 * ((time > START - 3e-9) & (time < START - 2e-9)) + 0.07 * (time > START + 33 * BIT)
-    assert gate_study.overshoot(time, hold, START, 32) == pytest.approx(0.0, abs=1e-6)
+    assert settle.overshoot(time, hold, START, START + 32 * BIT) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_peak_inside_its_window():
