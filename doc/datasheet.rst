@@ -24,8 +24,9 @@ Threshold
    the first bit, and with the charge of its collector node the threshold settles to within 15% of the
    swing in 0.55 to 0.68 ns. The gate reaches its loud level (about 2 mA) 1.2 to 1.4 ns after the first
    loud bit and returns to quiet about 5 ns into the guard. A 10 mVpp burst settles in 1.9 to 2.1 ns on
-   the followers' own exponential law (see Open items). Figures are from the extracted core (atc_settle
-   and the model bench's fit; design notes, Second revision).
+   the followers' own exponential law (see Open items). Figures are from the extracted core in the CI run
+   named under Performance (atc_settle and the model bench's fit), except the time vgc takes, which comes
+   from working-tree runs of atc_settle (design notes, Second revision).
    The p hold follows the top of inp and the n hold the top of inn. For a DC-coupled TIA the top of inn
    is the bottom of inp mirrored, so the difference of the two holds settles to the burst's mid level.
 

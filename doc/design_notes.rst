@@ -611,6 +611,20 @@ Long burst runs grew with the square of their length
    PWL source from its first point at every step. The long sequences run as chunks of 25 bursts, each
    started one burst early so that its first counted burst follows a real one.
 
+The limits read from the hold's slope no longer described the revised ATC
+   On the revised circuit the first model bench run (working tree, tt) fitted 77 uA quiet and 385 uA
+   loud and settled in 1.79 and 1.97 ns against 2.04 and 0.61 ns on the transistors (settle_err_pct
+   221%). At 10 mVpp the limit no longer binds, so the slope after the quiet reset read the followers'
+   own exponential law, and after the loud reset the hold was already near its top inside the slope
+   window. The transistors settle a loud burst on the dark limit plus the charge that the follower's
+   collector gives up as it saturates. The model now gives each follower a collector node (c_col,
+   v_col) fed by the limiter, and the fit takes the limit and c_col by least squares over the samples
+   of the first loud bit in which the collector sits 0.1 V under its dark level, and the loud limit
+   from the peak current after the loud reset. Row 7 then read 16.5, 12.0 and 19.1% (CI run of fea0143).
+   Writing the collector's supply as limit tanh(...) instead made slow_cold 600 mVpp settle 57% early,
+   and the first form without the tanh(Vce) roll-off in the follower stopped with "timestep too small"
+   at slow_cold.
+
 The planted limiter fault moves the model's gain
    tests/faults/ch_feedback_short.patch draws both Cherry-Hooper feedback resistors a tenth as long.
    The model bench, run at tt on a patched copy with the earlier ch_stage (``signoff sim ... model``),
