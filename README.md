@@ -144,10 +144,11 @@ runs sharing the 8 cores. `make cpu-time` sums them after a run.
 | logic_flow | 1 | 149 | 2.5 |
 
 That run took 22 minutes on 8 cores, 144.4 CPU-minutes of user time and 133.1 CPU-minutes of simulation by
-`make cpu-time`, within the aim of about 150 that keeps a 2-core machine inside CI's two hours. The run of
-fea0143 named above, on the same circuit, took 26 minutes, 171.7 CPU-minutes of user time and 157.1 of
-simulation, so the figure moves by about 15% between runs on this machine and the margin is small. The
-design notes (CI run time) give the step limits that brought the simulations there.
+`make cpu-time`. Two other clean-clone runs on the same circuit took more: fea0143 (named above) 26 minutes,
+171.7 CPU-minutes of user time and 157.1 of simulation, and a440fec (the last, after changes to documents
+and to how the gate study reads the overshoot) 25 minutes, 169.8 and 155.9. Two of the three runs are over the aim of about 150
+CPU-minutes that keeps a 2-core machine inside CI's two hours (145 on the first release), so the CI time
+stands in signoff/pending. The design notes (CI run time) give the step limits that brought the simulations there.
 
 ## Layout of the repository
 
