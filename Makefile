@@ -109,12 +109,18 @@ crossed: layout
 	for bench in la_ac pol_step dac_levels atc_settle; do \
 	    signoff sim benches/crossed/crossed.toml $$bench --corner $(CROSSED) -j 4 --out build/crossed/$$bench || exit 1; done
 
-# the ATC core's GDS (not committed) and its picture; the PCells and the picture need the klayout module
-layout:
-	python3 layout/atc_core.py build/gds/atc_core.gds
-	signoff extract -D pex= --out build/pex/log --to build/pex/magic signoff/atc_core.toml atc_core
-	python3 layout/merge_fingers.py build/pex/magic/atc_core.spice build/pex/atc_core.spice
-	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py build/gds/atc_core.gds doc/plots/atc_core_layout.png
+# Each drawn block's GDS (not committed), its extracted netlist with the MOS fingers merged back, and its
+# picture. The extraction runs with -D pex= so that Magic's own netlist is written before the merged one
+# exists. The PCells and the picture need the klayout module.
+DRAWN := atc_core lvl_shift sub_net ch_stage cml_drv
+
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
+	python3 layout/$*.py build/gds/$*.gds
+	signoff extract -D pex= --out build/pex/log/$* --to build/pex/magic signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/pex/magic/$*.spice build/pex/$*.spice
+	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py build/gds/$*.gds doc/plots/$*_layout.png
 
 # atc_settle and a short burst_duty with the charging gate adaptive or held, at every corner; it rewrites
 # the current circuit's rows of doc/gate_study.csv. About 150 CPU-minutes, three runs at a time.

@@ -28,6 +28,14 @@ Rrst rstsrc rst 50
 xatc inp inn rst pkp pkn ib_atc vcc_atc 0 atc_core
 xls inp inn lsp lsn ib_ls vcc_ls 0 lvl_shift
 xsub lsp lsn pkp pkn lap lan 0 sub_net
+* est. wire between the drawn blocks, as in burst_la
+XCw1 pkp 0 cparasitic c=15f
+XCw2 pkn 0 cparasitic c=15f
+XCw3 lsp 0 cparasitic c=8f
+XCw4 lsn 0 cparasitic c=8f
+XCw5 lap 0 cparasitic c=5f
+XCw6 lan 0 cparasitic c=5f
+
 * limiter input
 Ich vcc ib_ch 50u
 xch lap lan chp chn ib_ch vcc 0 ch_stage

@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 # ATC core layout: amp_det and both pk_det, flat in one cell, from the kit's device cells
-import json
-import os
-import subprocess
 import sys
 import tempfile
-from pathlib import Path
 
 import gdstk
+
+from draw import ACTIV, CONT, M1, M2, M3, M4, M5, NWELL, POLY, PSD, TM1, V1, V2, V3, V4, box, contacts, grid, make_pcells, mos_geometry, top_via, via, write
 
 # Device sizes as in spice/atc_core.spice, pk_det.spice and amp_det.spice: kind, w and l (um), fingers.
 # The readout followers and the source mirrors are drawn as halves, which LVS merges back.
@@ -102,63 +100,10 @@ CAPS_BOTTOM = ["dummy", "hold_n", "hold_p", "hold_p", "hold_n", "dummy"]
 PORTS = "inp inn rst pkp pkn ib vcc vee hold_p hold_n col_p col_n clamp_p clamp_n vgc vrst".split()
 WIDE = {"vcc": 1.0, "vee": 1.0}
 
-ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
 M3_PIN, M3_TEXT = (30, 2), (30, 25)
-VIA_LAYERS = {V1: (M1, M2), V2: (M2, M3), V3: (M3, M4), V4: (M4, M5)}
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 GAP, GROUP_GAP, MARGIN = 1.6, 4.0, 0.8
 CAP_GAP, TAB_OFFSET = 3.0, 3.0
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((grid(min(x0, x1)), grid(min(y0, y1))), (grid(max(x0, x1)), grid(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def via(cell, layer, x, y, pad=0.4):
-    box(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for metal in VIA_LAYERS[layer]:
-        box(cell, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-
-
-def top_via(cell, x, y):
-    box(cell, TV1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box(cell, TM1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-    box(cell, M5, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-
-
-def contacts(cell, x0, y0, x1, y1):
-    count = max(1, int((x1 - x0 - 0.16) / 0.36) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * 0.18
-    for index in range(count):
-        x = start + index * 0.36
-        box(cell, CONT, x - 0.08, (y0 + y1) / 2 - 0.08, x + 0.08, (y0 + y1) / 2 + 0.08)
-
-
-# PCells come from the klayout module, which gdstk's interpreter does not have
-def make_pcells(work):
-    request = []
-    for name, (kind, *size) in SIZES.items():
-        params = {"w": f"{size[0]}u", "l": f"{size[1]}u"}
-        if kind == "rppd":
-            params["b"] = 0
-        elif kind != "cmim":
-            params["ng"] = size[2]
-        request.append([f"dev_{name}", kind, params])
-    (work / "pcells.json").write_text(json.dumps(request))
-    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    script = Path(__file__).with_name("pcells.py")
-    subprocess.run([python, str(script), str(work / "pcells.gds"), str(work / "pcells.json")], check=True)
-    cells = {cell.name[4:]: cell for cell in gdstk.read_gds(str(work / "pcells.gds")).cells if cell.name.startswith("dev_")}
-    fixed = gdstk.read_gds(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-    cells["npn"] = next(cell for cell in fixed.cells if cell.name == "npn13G2")
-    return cells
 
 
 class Row:
@@ -185,11 +130,7 @@ class Row:
     def mos(self, key, top_net, bottom_net, gate):
         kind, w, l, ng = SIZES[key]
         cell = self.core.cells[key]
-        height = w / ng
-        stripes = sorted({round(p.bounding_box()[0][0], 3) for p in cell.polygons if (p.layer, p.datatype) == M1
-                          and abs(p.bounding_box()[1][1] - p.bounding_box()[0][1] - height) < 1e-3})
-        gate_end = max(p.bounding_box()[1][0] for p in cell.polygons if (p.layer, p.datatype) == POLY)
-        width = stripes[-1] + 0.23
+        height, stripes, gate_end, width = mos_geometry(cell, w, ng)
         pmos = kind.startswith("pmos")
         substrate_tap = not pmos and bottom_net == "vee"
         x = self.x + 1.3
@@ -496,13 +437,9 @@ def merge_wells(wells):
 
 def build(output):
     with tempfile.TemporaryDirectory() as work:
-        core = Core(make_pcells(Path(work)))
+        core = Core(make_pcells(SIZES, work))
     core.draw()
-    core.top.flatten()
-    library = gdstk.Library("atc_core", unit=1e-6, precision=1e-9)
-    library.add(core.top)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(output)
+    write(core.top, output)
     return core
 
 

@@ -22,4 +22,12 @@ xch1 lap lan o1p o1n ib_ch1 vcc vee ch_stage
 xch2 o1p o1n o2p o2n ib_ch2 vcc vee ch_stage
 xdrv o2p o2n outp outn ib_drv vcc vee cml_drv
 xpol outp outn pol ib_pol vcc vdd_dig vee pol_sense
+
+* est. wire between the drawn blocks until the macro is assembled, about 0.15 fF/um of Metal2
+XCw1 pkp vee cparasitic c=15f                         $ 100 um from the ATC core to sub_net
+XCw2 pkn vee cparasitic c=15f
+XCw3 lsp vee cparasitic c=8f                          $ 50 um from lvl_shift to sub_net
+XCw4 lsn vee cparasitic c=8f
+XCw5 lap vee cparasitic c=5f                          $ 30 um to the first stage
+XCw6 lan vee cparasitic c=5f
 .ends burst_la
