@@ -2,6 +2,7 @@ ovalo-burst burst_duty: a loud burst, a guard with reset, then a quiet 1010 prea
 .include ../spice/burst_la.spice
 .include stim/burst_duty.inc
 .include probes/npn_vce.inc
+.include probes/lv_pairs.inc
 .include fixture.inc
 
 .param vq=0.010

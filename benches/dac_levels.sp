@@ -37,10 +37,13 @@ rload outp outn 100
 cloadp outp 0 0.2p
 cloadn outn 0 0.2p
 
-.control
-save xdut.lap xdut.lan
+.include probes/lv_pairs.inc
+.save v(xdut.lap) v(xdut.lan)
 
+.control
+set filetype=binary
 tran 0.2n 400n 0 1n
+write dac_levels.raw
 let diff = v(xdut.lap) - v(xdut.lan)
 meas tran d_low find diff at=95n
 meas tran d_zero find diff at=195n

@@ -11,6 +11,12 @@ from . import measure, stimuli
 from .wave import WaveError, read_raw
 
 PROBES = Path(__file__).resolve().parent.parent / "benches" / "probes" / "npn_vce.csv"
+LV_PROBES = PROBES.with_name("lv_pairs.csv")
+TERMINALS = ("drain", "gate", "source", "bulk")
+
+# Nets that swing between vee and vdd_dig. A pair of them sees vdd_dig at most, up to 1.32 V at fast_hot,
+# as the trim logic's own standard cells do, so only pairs with an analog net are held to 1.2 V.
+LOGIC = {"0", "vdd_dig", "t4", "t3", "t2", "t1", "t0", "thalf", "pol", "xdut.xpol.y", "xdut.xpol.z"}
 QUIET_FIRST = 15  # the 16th bit of the quiet burst's preamble
 PRBS_FIRST = 32  # the PRBS7 after a 32-bit preamble
 
@@ -27,17 +33,53 @@ def second_start(name):
 
 def vce_table(waves, probes=PROBES):
     """(instance, largest Vce) of every npn13G2, largest first."""
-    rows = [row for row in csv.reader(line for line in Path(probes).read_text().split("\n") if line and line[0] != "#")][1:]
-    if not rows:
-        raise WaveError(f"{probes}: no npn13G2 listed")
     found = []
-    for instance, collector, emitter in rows:
-        missing = [node for node in (collector, emitter) if node != "0" and node not in waves]
-        if missing:
-            raise WaveError(f"the raw file lacks {missing[0]}, a node of {instance}; rebuild benches/probes")
-        low = 0 if emitter == "0" else waves[emitter]
-        found.append((instance, float(np.max((0 if collector == "0" else waves[collector]) - low))))
+    for instance, collector, emitter in probe_rows(probes, ("instance", "collector", "emitter")):
+        vce = node_wave(waves, collector, instance) - node_wave(waves, emitter, instance)
+        found.append((instance, float(np.max(vce))))
     return sorted(found, key=lambda pair: -pair[1])
+
+
+def probe_rows(probes, columns):
+    rows = [row for row in csv.reader(line for line in Path(probes).read_text().split("\n") if line and line[0] != "#")]
+    if len(rows) < 2 or rows[0] != list(columns) or any(len(row) != len(columns) for row in rows[1:]):
+        raise WaveError(f"{probes}: expected a header {','.join(columns)} and one row a device")
+    return rows[1:]
+
+
+def node_wave(waves, node, instance):
+    if node == "0":
+        return 0.0
+    if node not in waves:
+        raise WaveError(f"the raw file lacks {node}, a node of {instance}; rebuild benches/probes")
+    return waves[node]
+
+
+def lv_table(waves, probes=LV_PROBES):
+    """(instance, largest voltage across a pair of its terminals, the pair) of every thin-oxide MOS, largest first.
+
+    Pairs of two logic nets are left out (see LOGIC)."""
+    found = []
+    for instance, *nodes in probe_rows(probes, ("instance", *TERMINALS)):
+        worst = (0.0, "none")
+        for first in range(4):
+            for second in range(first + 1, 4):
+                if nodes[first] in LOGIC and nodes[second] in LOGIC:
+                    continue
+                across = node_wave(waves, nodes[first], instance) - node_wave(waves, nodes[second], instance)
+                value = float(np.max(np.abs(across)))
+                if value > worst[0]:
+                    worst = (value, f"{TERMINALS[first]}-{TERMINALS[second]}")
+        found.append((instance, *worst))
+    return sorted(found, key=lambda row: -row[1])
+
+
+def print_lv(waves):
+    table = lv_table(waves)
+    print("largest voltage across a pair of terminals of each thin-oxide MOS (V)")
+    for instance, value, pair in table:
+        print(f"  {instance:<40s} {value:.3f} {pair}")
+    print(f"lv_max_v = {table[0][1]:.4f}")
 
 
 def received_errors(time, out, bits, start, first):
@@ -70,6 +112,12 @@ def burst_duty(folder):
     for instance, vce in table:
         print(f"  {instance:<40s} {vce:.3f}")
     print(f"vce_max_v = {table[0][1]:.4f}")
+    print_lv(waves)
+
+
+def dac_levels(folder):
+    _, waves = read_raw(Path(folder) / "dac_levels.raw")
+    print_lv(waves)
 
 
 def prbs(folder):
@@ -94,7 +142,7 @@ def prbs(folder):
 
 
 if __name__ == "__main__":
-    benches = {"burst_duty": burst_duty, "prbs": prbs}
+    benches = {"burst_duty": burst_duty, "prbs": prbs, "dac_levels": dac_levels}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: python3 -m burstla.post {'|'.join(benches)}")
     benches[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))

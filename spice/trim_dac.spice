@@ -16,7 +16,7 @@ XMR3 vcg nr vcc vcc sg13_hv_pmos w=12u l=2u ng=2 $ 10 uA into the reference stac
 * vcg sits one cascode Vgs above va, which keeps the lv switch drains near 0.9 V
 * vref is one lv Vgs above vb (0.4 V), so the units keep 0.4 V when the reference side conducts
 XMRC vcg vcg va vee sg13_hv_nmos w=20u l=0.5u ng=2 $ 0.25 uA/um, inside the cascode range
-XR1 va vref vee rppd w=0.5u l=28u $ 15 kohm, switch drains 0.15 V above vref
+XR1 va vref vee rppd w=0.5u l=14u $ 7.5 kohm, switch drains 75 mV above vref, so a lightly loaded cascode leaves them under 1.2 V at slow_cold
 XMRL vref vref vb vee sg13_lv_nmos w=6.6u l=0.5u ng=2 $ 0.76 uA/um, near the switches at 1.1 uA/um
 XR2 vb vee vee rppd w=0.5u l=76u $ 40 kohm, 0.4 V
 XCG vcg vee cap_cmim w=10u l=10u $ 150 fF against switch kick-back
@@ -27,6 +27,12 @@ XCR vref vee cap_cmim w=10u l=10u $ 150 fF
 XMCP lap vcg cp vee sg13_hv_nmos w=10u l=0.5u ng=1 $ 0.5 to 18 uA, 6.5 fF on lap
 XMCN lan vcg cn vee sg13_hv_nmos w=10u l=0.5u ng=1 $ 0.5 to 17 uA, 0.05 to 1.7 uA/um
 XMCD vcc vcg cd vee sg13_hv_nmos w=2u l=0.5u ng=1 $ dump for the thalf unit
+* With thalf high nothing else flows in the dump cascode, and cd floated up to 1.3 V against the
+* lv switch's bulk, so one unit always bleeds through it.
+XMB1 cd ib vee vee sg13_hv_nmos w=2u l=10u $ unit
+* A code edge kicks the switch drains through Cgd while the cascodes carry a few uA
+XCP cp vee cap_cmim w=7u l=7u $ 74 fF, the smallest, kick under 50 mV
+XCN cn vee cap_cmim w=7u l=7u
 
 * fixed units: two on lap and one on lan make the half-LSB offset that puts zero at code 10000
 XMF1 cp ib vee vee sg13_hv_nmos w=2u l=10u $ unit

@@ -106,6 +106,49 @@ def test_vce_table_puts_the_largest_first(tmp_path, order):
     assert table[0][0] == ("xdut.xa.xq1" if order[0] > order[1] else "xdut.xb.xq2")
 
 
+LV_HEADER = "instance,drain,gate,source,bulk\n"
+
+
+@pytest.mark.parametrize("order", [(1.25, 0.9), (0.9, 1.25)])
+def test_lv_table_puts_the_largest_pair_first(tmp_path, order):
+    probes = tmp_path / "lv.csv"
+    probes.write_text(LV_HEADER + "xdut.xa.xm1,xdut.d1,xdut.g1,xdut.s1,xdut.s1\nxdut.xb.xm2,xdut.d2,xdut.g2,xdut.s2,xdut.s2\n")
+    # xm1: the drain moves above its source by order[0] at one instant only; xm2: gate below source by order[1]
+    waves = {"xdut.d1": np.array([0.5, 0.3 + order[0]]), "xdut.g1": np.array([0.6, 0.6]), "xdut.s1": np.array([0.2, 0.3]),
+             "xdut.d2": np.array([1.0, 1.0]), "xdut.g2": np.array([1.5 - order[1], 1.4]), "xdut.s2": np.array([1.5, 1.5])}
+    table = post.lv_table(waves, probes)
+    assert table[0][1] == pytest.approx(max(order))
+    first = ("xdut.xa.xm1", "drain-source") if order[0] > order[1] else ("xdut.xb.xm2", "gate-source")
+    assert (table[0][0], table[0][2]) == first
+    assert table[1][1] == pytest.approx(min(order))
+
+
+def test_lv_table_leaves_out_pairs_of_logic_nets(tmp_path):
+    probes = tmp_path / "lv.csv"
+    probes.write_text(LV_HEADER + "xdut.xpol.xm14,pol,xdut.xpol.z,vdd_dig,vdd_dig\nxdut.xdac.xs01,xdut.xdac.cn,t0,xdut.xdac.s0,0\n")
+    waves = {"pol": np.array([0.0, 1.32]), "xdut.xpol.z": np.array([1.32, 0.0]), "vdd_dig": np.array([1.32, 1.32]),
+             "xdut.xdac.cn": np.array([0.8, 0.8]), "t0": np.array([0.0, 1.32]), "xdut.xdac.s0": np.array([0.35, 0.2])}
+    table = dict((instance, (value, pair)) for instance, value, pair in post.lv_table(waves, probes))
+    assert table["xdut.xpol.xm14"] == (0.0, "none")
+    assert table["xdut.xdac.xs01"][0] == pytest.approx(1.12)
+    assert table["xdut.xdac.xs01"][1] == "gate-source"
+
+
+@pytest.mark.parametrize("text", ["instance,collector,emitter\nxdut.xm1,a,b\n", LV_HEADER, LV_HEADER + "xdut.xm1,a,b,c\n"])
+def test_lv_table_refuses_a_garbled_probe_list(tmp_path, text):
+    probes = tmp_path / "lv.csv"
+    probes.write_text(text)
+    with pytest.raises(WaveError):
+        post.lv_table({"a": np.zeros(2), "b": np.zeros(2), "c": np.zeros(2)}, probes)
+
+
+def test_lv_table_needs_every_node(tmp_path):
+    probes = tmp_path / "lv.csv"
+    probes.write_text(LV_HEADER + "xdut.xm1,xdut.d,xdut.g,xdut.s,0\n")
+    with pytest.raises(WaveError):
+        post.lv_table({"xdut.d": np.ones(3), "xdut.g": np.ones(3)}, probes)
+
+
 def test_vce_table_needs_every_node(tmp_path):
     probes = tmp_path / "npn.csv"
     probes.write_text("instance,collector,emitter\nxdut.xq1,xdut.c1,xdut.e1\n")
@@ -139,6 +182,7 @@ def test_post_prints_errors_of_a_stuck_output(tmp_path, capsys, monkeypatch):
               "Variables:\n" + "".join(f"\t{index}\tv({name})\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
     (tmp_path / "burst_duty.raw").write_bytes(header.encode() + data.astype("<f8").tobytes())
     monkeypatch.setattr(post, "vce_table", lambda waves: [("xdut.xq", 1.2)])
+    monkeypatch.setattr(post, "lv_table", lambda waves: [("xdut.xm", 1.1, "drain-source")])
     post.burst_duty(tmp_path)
     printed = capsys.readouterr().out
     assert "bit_errors = 25\n" in printed and "duty_pct = nan" in printed
