@@ -110,7 +110,7 @@ crossed: layout
 	    signoff sim benches/crossed/crossed.toml $$bench --corner $(CROSSED) -j 4 --out build/crossed/$$bench || exit 1; done
 
 # Each drawn block's GDS (not committed), its extracted netlist with the MOS fingers merged back, and its
-# picture. The extraction runs with -D pex= so that Magic's own netlist is written before the merged one
+# picture. The extraction runs with -D pex_BLOCK= so that Magic's own netlist is written before the merged one
 # exists. The PCells and the picture need the klayout module.
 DRAWN := atc_core lvl_shift sub_net ch_stage cml_drv
 
@@ -118,7 +118,7 @@ layout: $(addprefix layout-,$(DRAWN))
 
 layout-%:
 	python3 layout/$*.py build/gds/$*.gds
-	signoff extract -D pex= --out build/pex/log/$* --to build/pex/magic signoff/$*.toml $*
+	signoff extract -D pex_$*= --out build/pex/log/$* --to build/pex/magic signoff/$*.toml $*
 	python3 layout/merge_fingers.py build/pex/magic/$*.spice build/pex/$*.spice
 	$${PYTHON_EXE:-/opt/eda/bin/python3} layout/plot.py build/gds/$*.gds doc/plots/$*_layout.png
 
