@@ -24,6 +24,8 @@ def box(cell, layer, x0, y0, x1, y1):
 
 
 def via(cell, layer, x, y, pad=0.4):
+    # on grid first, so that rounding each edge cannot make a cut 5 nm too wide or narrow
+    x, y = grid(x), grid(y)
     box(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     for metal in VIA_LAYERS[layer]:
         box(cell, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)

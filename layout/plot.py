@@ -34,4 +34,8 @@ for (layer, datatype), colour, name in COLOURS:
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 800, 900, 0, 0, 0, view.box(), False)
+
+# within 800 x 900 pixels, at the cell's own aspect ratio
+area = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+scale = min(800 / area.width(), 900 / area.height())
+view.save_image_with_options(png, max(100, round(area.width() * scale)), max(100, round(area.height() * scale)), 0, 0, 0, area, False)
