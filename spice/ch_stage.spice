@@ -61,13 +61,4 @@ XR6 vcc top2 vee rppd w=4u l=6.06u                    $ 410 ohm, output between 
 XR7 op xa vee rppd w=1u l=15u                         $ 4 kohm, 24.6 dB at fast_hot, 3.1 GHz at slow_cold
 XR8 on xb vee rppd w=1u l=15u
 
-* est. wire
-XC1 xa vee cparasitic c=5f
-XC2 xb vee cparasitic c=5f
-XC3 op vee cparasitic c=8f
-XC4 on vee cparasitic c=8f
-XC8 ca vee cparasitic c=3f                            $ cascode emitters, next to the pair
-XC9 cb vee cparasitic c=3f
-XC10 sa vee cparasitic c=4f
-XC11 sb vee cparasitic c=4f
 .ends ch_stage
