@@ -20,6 +20,12 @@ xch1 lap lan o1p o1n ib_ch1 vcc 0 ch_stage
 xch2 o1p o1n o2p o2n ib_ch2 vcc 0 ch_stage
 xdrv o2p o2n outp outn ib_drv vcc 0 cml_drv
 
+* est. wire between the drawn blocks, as in burst_la
+XCw7 o1p 0 cparasitic c=5f
+XCw8 o1n 0 cparasitic c=5f
+XCw9 o2p 0 cparasitic c=5f
+XCw10 o2n 0 cparasitic c=5f
+
 * pol_sense's inputs and wire, not drawn yet
 cpolp outp 0 15f
 cpoln outn 0 15f

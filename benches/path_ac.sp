@@ -38,6 +38,10 @@ XCw3 lsp 0 cparasitic c=8f
 XCw4 lsn 0 cparasitic c=8f
 XCw5 lap 0 cparasitic c=5f
 XCw6 lan 0 cparasitic c=5f
+XCw7 o1p 0 cparasitic c=5f
+XCw8 o1n 0 cparasitic c=5f
+XCw9 o2p 0 cparasitic c=5f
+XCw10 o2n 0 cparasitic c=5f
 
 * blocks not drawn yet, as their input capacitance: trim_dac's cascode drains and wire on lap and
 * lan, pol_sense's inputs and wire on the outputs

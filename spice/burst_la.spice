@@ -30,4 +30,8 @@ XCw3 lsp vee cparasitic c=8f                          $ 50 um from lvl_shift to 
 XCw4 lsn vee cparasitic c=8f
 XCw5 lap vee cparasitic c=5f                          $ 30 um to the first stage
 XCw6 lan vee cparasitic c=5f
+XCw7 o1p vee cparasitic c=5f                          $ 30 um from stage to stage
+XCw8 o1n vee cparasitic c=5f
+XCw9 o2p vee cparasitic c=5f                          $ 30 um to the driver
+XCw10 o2n vee cparasitic c=5f
 .ends burst_la
