@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# sub_net layout: the four 1 kohm rppd in one common-centroid row
+# sub_net layout: the four 930 ohm rppd in one common-centroid row
 import sys
 import tempfile
 
@@ -7,9 +7,9 @@ import gdstk
 
 from draw import ACTIV, M1, M2, M3, PSD, V1, V2, box, contacts, make_pcells, pin, via, write
 
-# Each resistor of spice/sub_net.spice (w=2u l=7.7u) is drawn as two w=1u halves in parallel, which
+# Each resistor of spice/sub_net.spice (w=2u l=6.9u) is drawn as two w=1u halves in parallel, which
 # LVS merges back and which keep the width's end resistance, so the extracted value equals the schematic's.
-SIZES = {"half": ("rppd", 1, 7.7)}
+SIZES = {"half": ("rppd", 1, 6.9)}
 
 # ABCD DCBA between dummies: (resistor, bottom net, top net)
 RESISTORS = {"A": ("R1", "lsp", "lap"), "B": ("R2", "pkn", "lap"), "C": ("R3", "lsn", "lan"), "D": ("R4", "pkp", "lan")}
@@ -20,7 +20,7 @@ ORDER = "ABCDDCBA"
 INPUTS = ["lsp", "pkn", "pkp", "lsn"]
 OUTPUTS = ["lap", "lan"]
 
-PITCH, BODY = 2.2, 7.7
+PITCH, BODY = 2.2, 6.9
 TRACK, TRACK_PITCH = 0.5, 1.0
 BOTTOM_PAD, TOP_PAD = (-0.43, -0.13), (BODY + 0.13, BODY + 0.43)
 
