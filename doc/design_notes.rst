@@ -520,6 +520,19 @@ Contacts merged into bars in lvl_shift
    a drain-bus extension left a 0.07 um notch (M1.b). The extra row is gone and the extension is
    aligned with the bus.
 
+No operating point at ff_hot_low with every block extracted
+   ``make crossed``'s la_ac and atc_settle at ff_hot_low (ff, 2.375 V, 85 C, bcs) found no operating
+   point. Gmin and source stepping failed, the solver reported a singular matrix (at the emitter of one
+   of ch_stage's dummy npns in la_ac), an npn's self-heating node went to NaN, and the transient
+   operating point stepped down to nothing. la_ac converged with atc_core or ch_stage left schematic,
+   and atc_settle with atc_core or lvl_shift left schematic, and both with every block schematic. More
+   iterations, more gmin or source steps and tighter tolerances did not help. The KLU solver found
+   la_ac's point, and atc_settle's needed KLU with either a 1 Tohm shunt on every node or a gmin of
+   1e-11, so the crossed configuration runs KLU with the shunt. Its benches run no .noise, which KLU
+   breaks. The CI corners converge with the default solver. The shorted dummies are now left out of
+   every extracted netlist (layout/merge_fingers.py), as LVS leaves them out, because they carry
+   nothing. That alone did not cure the failure.
+
 The planted faults no longer reached the simulation
    Once sub_net and ch_stage were drawn, their patches changed only the schematics, and signoff
    refused the unchanged extracted netlist as no extraction of the patched cell. Each patch now makes

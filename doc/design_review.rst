@@ -170,15 +170,17 @@ Two later changes have not been through a review of this kind. ch_stage now casc
 builds both pairs from Nx=2 units and shifts the transimpedance pair's bases down behind a bypassed rppd
 (design notes, Limiter), and the Verilog-A model with its block benches was added (design notes,
 Model). Both were checked only by the sign-off run and the benches named there. The crossed corners
-(``make crossed``) were not rerun with the new ch_stage.
+were rerun on the drawn signal path (design notes, Crossed corners). The drawing of lvl_shift, sub_net,
+ch_stage and cml_drv, with lvl_shift's new clamp, trim_dac's bleed and sub_net's 930 ohm, has not been
+through a review of this kind either.
 
 Review of the first release
 ---------------------------
 
 The released design was read again and its clean-clone sign-off run repeated. Cases G1, G2, G4, G5, G6, G7
-and G9 are taken by the revision of the ATC described in the design notes (Second revision). G3, G8 and G10
-go with the drawing of the signal path, and the cases S1 to S4 of the next table with the loss-of-signal
-detector, which are both still open.
+and G9 are taken by the revision of the ATC described in the design notes (Second revision), and G3, G8 and
+G10 by the drawing of the signal path (design notes, Signal path layout). The cases S1 to S4 of the next
+table go with the loss-of-signal detector, which is still open.
 
 .. list-table::
    :header-rows: 1
@@ -216,8 +218,13 @@ detector, which are both still open.
      - sg13_lv devices see more than 1.2 V: lvl_shift's PMOS follower (1.225 V at fast_hot) and trim_dac's
        dump node (1.30 V at tt).
      - moderate
-     - Not mended yet; it goes with the drawing of the signal path.
-     - Open.
+     - lvl_shift's clamp is a Vbe multiplier that its follower's emitter lifts at the top of the swing
+       (largest lv pair 1.00 V at fast_hot). trim_dac's dump cascode bleeds one unit all the time, its
+       switch drains sit 75 mV above vref, and 74 fF on each takes up the code edges' kick (1.04 V at
+       slow_cold). Pairs of two vdd_dig logic nets are left out, because they see vdd_dig (1.32 V at
+       fast_hot) by design, as the trim logic's standard cells do.
+     - Rows ``lv_terminal_v`` (burst_duty at 2.625 V) and ``lv_terminal_dac`` (dac_levels through every
+       code state and thalf), which print each thin-oxide device's largest pair voltage.
    * - G4
      - The core's layout had less matching than the plan asked for.
      - moderate
@@ -233,8 +240,9 @@ detector, which are both still open.
    * - G6
      - The pending row of the drawn core's row 4 blamed signoff for reporting listed loads without a layout.
      - serious
-     - The row's reason now says that lvl_shift, sub_net and ch_stage are not drawn yet.
-     - signoff/pending.
+     - lvl_shift, sub_net and ch_stage are drawn, and the core's own configuration judges row 4 with
+       their extracted netlists. The pending row is gone.
+     - Row ``atc_residual`` in the drawn core's configuration.
    * - G7
      - The attempts recorded for the trimmed burst's slow_cold miss were made on other samples or on the
        earlier circuit.
@@ -244,8 +252,9 @@ detector, which are both still open.
    * - G8
      - No row shows that the planted ch_stage fault moves the model's gain on the current circuit.
      - moderate
-     - Not done yet; it goes with the drawing of the signal path.
-     - Open.
+     - Row ``model_gain`` holds the model's fitted gain to limiter_gain's 46 dB. The fault's patch makes
+       the slip in ch_stage's layout as well as its schematic, since the block is drawn, and rebuilds it.
+     - Fault entries ``ch_feedback_short`` (limiter_gain) and ``ch_feedback_short_model`` (model_gain).
    * - G9
      - rst drove the core with no source impedance in atc_settle and the model's benches.
      - moderate
@@ -254,8 +263,9 @@ detector, which are both still open.
    * - G10
      - The README claimed more for DRC and for what CI installs than is true.
      - moderate
-     - Not done yet; it goes with the drawing of the signal path.
-     - Open.
+     - The README says that signoff's DRC runs no antenna rules and density rules only on cells marked
+       for them, and that .ci/run installs Debian's patch package with apt when it is missing.
+     - Reading.
 
 Review of the second revision
 -----------------------------

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Magic's netlist of a drawn block with the fingers of each MOS merged into one device, as in the schematic
+# Magic's netlist of a drawn block with the fingers of each MOS merged into one device, as in the schematic,
+# and its shorted dummies left out
 import sys
 from pathlib import Path
 
@@ -10,6 +11,16 @@ def number(text):
     if text[-1] in SCALE:
         return float(text[:-1]) * SCALE[text[-1]]
     return float(text)
+
+
+def shorted(line):
+    """A device all of whose terminals are on one net, such as a dummy: it carries nothing, and LVS drops it too."""
+    fields = line.split()
+    if not (fields and fields[0][0] in "Xx"):
+        return False
+    params = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+    nodes = fields[1:params - 1]
+    return len(nodes) >= 2 and len(set(nodes)) == 1
 
 
 def merge(lines):
@@ -58,8 +69,10 @@ if __name__ == "__main__":
     lines = source.read_text().splitlines()
     if any(line.startswith("+") for line in lines):
         sys.exit(f"{source}: continuation lines are not read")
-    merged = merge(lines)
+    dummies = [line for line in lines if shorted(line)]
+    merged = merge([line for line in lines if not shorted(line)])
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(merged) + "\n")
     count = sum(1 for line in lines if " sg13_" in line)
-    print(f"{target}: {count} MOS fingers into {count - (len(lines) - len(merged))} devices")
+    devices = sum(1 for line in merged if " sg13_" in line)
+    print(f"{target}: {count} MOS fingers into {devices} devices, {len(dummies)} shorted dummies left out")

@@ -35,3 +35,15 @@ def test_fingers_on_other_nets_stay_apart():
 def test_a_device_with_fingers_already_merged_is_refused():
     with pytest.raises(SystemExit):
         merge_fingers.merge([FINGER.format(name=1, drain="a", source="b") + " ng=2"])
+
+
+@pytest.mark.parametrize("line, dummy", [
+    ("X131 vee vee vee vee npn13g2 nx=2", True),
+    ("X7 pkp pkp pkp pkp sg13_lv_pmos w=10u l=0.4u ad=1p as=1p pd=4u ps=4u", True),
+    ("X0 vee vee vee rppd l=7.7u w=1u b=0", True),
+    ("X2 col vee vee vee npn13g2 nx=1", False),
+    ("X3 a g a vee sg13_hv_nmos w=1u l=1u", False),
+    ("Cw0 vee vee 1e-15", False),
+])
+def test_shorted_dummies_are_found(line, dummy):
+    assert merge_fingers.shorted(line) is dummy
