@@ -8,8 +8,9 @@ output into 100 ohm differential. It gives clean data from the 16th preamble bit
 follows a 600 mVpp burst.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the model, the
-schematic or an extracted layout. The ATC core is drawn and every bench simulates its extracted netlist
-(C only); the other blocks are hand-written SPICE with estimated wire loads. A continuous-time Verilog-A
+schematic or an extracted layout. The ATC core, lvl_shift, sub_net, ch_stage and cml_drv are drawn, and
+every bench simulates their extracted netlists (C only); trim_dac, pol_sense and bias are hand-written
+SPICE with estimated wire loads. A continuous-time Verilog-A
 model, fitted to block benches at each corner, carries the records that are too long for transistors.
 
 Operation
@@ -32,7 +33,7 @@ Threshold
 
 Subtraction
    Each hold is read out by a source follower that matches the level shifter on the signal path. Four
-   1 kohm rppd resistors average each level-shifted leg with the other leg's held peak, so
+   930 ohm rppd resistors average each level-shifted leg with the other leg's held peak, so
 
    v(lap) - v(lan) = 1/2 [ (v(inp) - v(inn)) - (v(hold_p) - v(hold_n)) ] + mismatch.
 
@@ -357,21 +358,83 @@ Long burst sequences
 No burst carried an error, and the threshold error at bit 16 stayed within 3.7% of the swing. The worst
 bursts are the quietest, whatever came before them.
 
-ATC core layout
----------------
+Layout
+------
+
+The ATC core and the signal path from lvl_shift to cml_drv are drawn, each by its own gdstk script in
+layout/, from the kit's npn13G2 cells and its MOS, npn, rppd and cap_cmim PCells. ``make layout`` draws
+them and makes the pictures from the GDS. DRC, LVS and extraction (capacitance only) are signoff's own, in
+each block's configuration of kind analog in the run named under Performance, and every bench simulates
+the extracted netlists. signoff's DRC runs no antenna rules, and density rules only on cells marked for
+them. trim_dac, pol_sense and bias are still schematic, with estimated wire loads, and the wires between
+blocks are estimates in spice/burst_la.spice until the blocks are assembled into one macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Devices of the schematic
+   * - atc_core
+     - 116.4 x 204.9
+     - 23,375
+     - 60
+   * - lvl_shift
+     - 112.2 x 54.9
+     - 6,160
+     - 31
+   * - sub_net
+     - 26.8 x 17.1
+     - 458
+     - 4
+   * - ch_stage
+     - 96.0 x 96.0
+     - 9,216
+     - 41
+   * - cml_drv
+     - 182.6 x 34.6
+     - 6,318
+     - 6
 
 .. image:: plots/atc_core_layout.png
    :alt: Layout of the ATC core
 
-The core covers 116.4 x 204.9 um (23,375 um2) and holds 60 devices of the schematic, drawn by
-layout/atc_core.py. The eight 0.25 pF hold units of the two detectors sit in one common-centroid array
-(ABBA over BAAB) with a shorted dummy at each end of both rows, over a vee plate on Metal5. The charging
-followers sit p n n p p n n p between the two detectors' cascodes, with an npn dummy at each end. The
-readout followers are split into halves p n n p with a shorted dummy at each end, and the two source
-mirrors are split and interleaved the same way. In amp_det the max followers sit between eight replica
-units, with a collector-drop unit at each end. The plot is made from the GDS by ``make layout``. DRC, LVS
-and extraction are signoff's own, in the run named under Performance. signoff's DRC runs no antenna rules,
-and density rules only on cells marked for them.
+In the core the eight 0.25 pF hold units of the two detectors sit in one common-centroid array (ABBA over
+BAAB) with a shorted dummy at each end of both rows, over a vee plate on Metal5. The charging followers
+sit p n n p p n n p between the two detectors' cascodes, with an npn dummy at each end. The readout
+followers are split into halves p n n p with a shorted dummy at each end, and the two source mirrors are
+split and interleaved the same way. In amp_det the max followers sit between eight replica units, with a
+collector-drop unit at each end.
+
+.. image:: plots/lvl_shift_layout.png
+   :alt: Layout of lvl_shift
+
+lvl_shift is mirrored about its centre, the p leg on the left. Its eight follower units sit
+D p n n p n p p n D, which is common-centroid for both legs, and the two lv PMOS followers sit side by
+side in one orientation, each in its own well. lsp and lsn leave at the top edge, 9.2 um apart.
+
+.. image:: plots/sub_net_layout.png
+   :alt: Layout of sub_net
+
+sub_net draws each resistor as two w=1u halves in parallel, in one row ABCD DCBA between shorted dummies.
+The four input tracks (below) and the two output tracks (above) run the whole row, so every net sees the
+same wire, and each input track lies next to the other input of its own output.
+
+.. image:: plots/ch_stage_layout.png
+   :alt: Layout of ch_stage
+
+ch_stage is mirrored about its centre. The 6 + 6 input units sit in two rows of eight, checkerboard
+(D A B A B A B D over D B A B A B A D), and the 4 + 4 transimpedance units in two rows A B A B over
+B A B A. Each differential pair of nets runs on equal Metal3 tracks with mirrored risers, and each cascode
+collector reaches its 31 um bypass capacitor by a via stack.
+
+.. image:: plots/cml_drv_layout.png
+   :alt: Layout of cml_drv
+
+cml_drv draws each Nx=10 transistor as two Nx=5 units, A B B A, under the two 100 ohm loads, with the
+8 mA tail in four quarters, two on each side of the pair. The outputs rise to their pins on wide Metal4
+and Metal5 with 412 Via3 and 112 Via4 cuts, and carry 30 and 33 fF of wiring.
 
 Trim
 ----
@@ -442,10 +505,9 @@ Offset before trim
 Open items
 ----------
 
-signoff/pending lists what is not met, with its best figure. Two rows remain there. A 10 mVpp burst's
-threshold settles in 1.9 to 2.1 ns against the project's 1.1 ns (row settle_quiet), because the charging
-followers now carry their own current through the reset and the dark; the design notes (Second
+signoff/pending lists what is not met, with its best figure, and what is not built yet. A 10 mVpp
+burst's threshold settles in 1.9 to 2.1 ns against the project's 1.1 ns (row settle_quiet), because the
+charging followers now carry their own current through the reset and the dark; the design notes (Second
 revision) show that this row and the followers' junction row cannot both hold with this reset timing.
-Row 4 stays open in the drawn core's own configuration, because lvl_shift, sub_net and ch_stage, which
-load the core in its bench, are not drawn yet. The specification's row 4 itself is met on the extracted
-core with those loads schematic.
+The gate study's shortfall is listed there too. The loss-of-signal detector is not built yet, and
+trim_dac, pol_sense and bias are not drawn, so there is no assembled macro with its views yet.

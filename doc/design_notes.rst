@@ -545,9 +545,10 @@ Crossed corners
 ---------------
 
 Each block's shortest bench was run once at the crossings that the specification's supply and
-temperature ranges allow (``make crossed``, benches/crossed/crossed.toml), on the schematic blocks and
-with the detector sizes of the drawn core. Only pol_sense failed, with its new wire loads, before its
-threshold stage was rebuilt (above); the table gives the figures after that.
+temperature ranges allow (``make crossed``, benches/crossed/crossed.toml) on the drawn signal path:
+atc_core, lvl_shift, sub_net, ch_stage and cml_drv extracted, trim_dac, pol_sense and bias schematic.
+The run was made on commit b28db37 and needed KLU with a 1 Tohm node shunt at ff_hot_low (Signal path
+layout, above). Every figure is inside the limit of its row at the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -559,54 +560,72 @@ threshold stage was rebuilt (above); the table gives the figures after that.
      - DAC zero (uV)
      - Row 4 at 10 / 600 mVpp (%)
      - Least readout current (mA)
+     - Loud settling (ns)
+     - Largest lv pair in dac_levels (V)
    * - ss_hot
      - ss, 2.375 V, 85 C, wcs
-     - 49.8, 0.37
-     - 1.29 (2.10 before the fix)
+     - 53.3, 0.76
+     - 1.34
      - 55
-     - 3.3 / 3.9
-     - 0.43
+     - 6.8 / 6.9
+     - 0.41
+     - 0.78
+     - 1.01
    * - ff_cold
      - ff, 2.625 V, -40 C, bcs
-     - 60.8, 0.82
-     - 0.90
-     - 47
-     - 0.2 / 1.4
-     - 0.46
+     - 62.4, 0.08
+     - 0.95
+     - 41
+     - 3.7 / 4.4
+     - 0.42
+     - 0.49
+     - 0.87
    * - ff_hot_low
      - ff, 2.375 V, 85 C, bcs
-     - 48.4, 0.49
-     - 1.07
-     - 65
-     - 3.0 / 3.5
-     - 0.42
+     - 51.3, 0.05
+     - 1.13
+     - 62
+     - 5.9 / 6.2
+     - 0.38
+     - 0.73
+     - 0.83
    * - ss_cold_high
      - ss, 2.625 V, -40 C, wcs
-     - 61.6, 0.62
+     - 63.7, 0.26
+     - 1.11
+     - 46
+     - 3.8 / 4.3
+     - 0.46
+     - 0.54
      - 1.05
-     - 48
-     - 0.4 / 0.9
-     - 0.50
    * - tt_wcs
      - tt, 2.5 V, 27 C, wcs
-     - 55.6, 0.48
-     - 1.09
-     - 57
-     - 0.6 / 1.5
-     - 0.48
+     - 59.4, 0.57
+     - 1.15
+     - 55
+     - 4.6 / 4.8
+     - 0.45
+     - 0.64
+     - 0.99
    * - tt_bcs
      - tt, 2.5 V, 27 C, bcs
-     - 54.3, 0.60
-     - 1.02
-     - 56
-     - 2.1 / 2.9
-     - 0.43
+     - 57.3, 0.06
+     - 1.08
+     - 52
+     - 5.0 / 5.4
+     - 0.39
+     - 0.63
+     - 0.89
 
 The limits are those of the locked corners' rows: at least 46 dB, at most 1 dB, at most 2 ns, within
-75 uV, at most 15% and at least 0.35 mA. burst_duty also ran at ff_cold and ss_hot (``signoff sim
-benches/crossed/crossed.toml burst_duty --corner ff_cold,ss_hot``, schematic core with the first-cut
-detector): no bit errors, duty from bit 16 at 47.5 to 50.7%, and the largest npn13G2 Vce 1.41 V at
-2.625 V. The 5 mVpp stretch row read 44.0% at ff_cold.
+75 uV, at most 15%, at least 0.35 mA, at most 0.8 ns and at most 1.2 V. The tightest are the loud
+settling at ss_hot (0.78 ns) and the peaking at ss_hot (0.76 dB). The peaking is a property of the
+cascoded ch_stage, which the crossings had not seen before: on the schematic it reads 0.88 dB there, and
+the drawn stages' wiring takes it down. The first cut's table (schematic blocks, the earlier ch_stage and
+the first-cut detector) read 0.37 dB at ss_hot, and only pol_sense failed then, with its new wire loads,
+before its threshold stage was rebuilt. burst_duty was not run at the crossings this time. On the first
+cut it ran at ff_cold and ss_hot with no bit errors, duty from bit 16 at 47.5 to 50.7% and the largest
+npn13G2 Vce 1.41 V at 2.625 V.
 
 
 CI run time

@@ -1,15 +1,16 @@
 * trim_dac: (code - 16) x 1.5 mV referred to the input, less half of that with thalf high
 .subckt trim_dac t4 t3 t2 t1 t0 thalf lap lan ib vcc vee
 
-* unit current 2/176 of 50 uA, 0.52 uA at tt in offset_dc, one instance a unit
+* unit current 2/158 of 50 uA, one instance a unit
 * The step is set by the sine null that reads the trim residual. Self-heating in the limiting stages
 * makes a static offset count about 13% more under the null sine than in .ac, so 2/185 gave
-* 1.42 mV a code at tt. 2/176 gives 1.39 to 1.62 mV over the corners (fast_hot to slow_cold).
+* 1.42 mV a code at tt. The step also scales with sub_net's resistance: at 930 ohm 2/176 read 1.28 to
+* 1.41 mV, and 2/158 centres it on 1.5 mV.
 * W=2u L=10u: sigma(Vt) 1.6 mV at gm/ID 7.6 gives sigma(I)/I 1.2% (sg13_hv table, L 5u, 0.54 uA/um)
-XMB ib ib vee vee sg13_hv_nmos w=176u l=10u ng=20 $ 88 units at 50 uA
+XMB ib ib vee vee sg13_hv_nmos w=158u l=10u ng=20 $ 79 units at 50 uA
 
 * reference branch, 10 uA
-XMR1 nr ib vee vee sg13_hv_nmos w=35.2u l=10u ng=4 $ 10 uA
+XMR1 nr ib vee vee sg13_hv_nmos w=31.6u l=10u ng=4 $ 10 uA
 XMR2 nr nr vcc vcc sg13_hv_pmos w=12u l=2u ng=2 $ 0.83 uA/um as in bias
 XMR3 vcg nr vcc vcc sg13_hv_pmos w=12u l=2u ng=2 $ 10 uA into the reference stack
 

@@ -28,17 +28,45 @@ successive-approximation search in SystemVerilog.
 
 The main figure is clean data from the 16th preamble bit of a 10 mVpp burst that follows a 600 mVpp burst.
 
-The ATC core (both peak detectors and the amplitude detector, 60 devices) is drawn by one gdstk script,
-layout/atc_core.py, from the kit's npn13G2 cells and its MOS, rppd and cap_cmim PCells. It covers
-116.4 x 204.9 um (23,375 um2). The eight hold-capacitor units sit in one common-centroid array (ABBA over
-BAAB) with a dummy at each end. The charging followers are interdigitated across both detectors (p n n p
-twice) between their cascodes, with an npn dummy at each end, the readout followers are split p n n p
-with a shorted dummy at each end, and the two detectors' source mirrors are split and interleaved.
-signoff finds no DRC error (it runs no antenna rules, and density rules only on cells marked for them),
-matches the core against the schematic and extracts its capacitance, and every bench simulates the
-extracted core.
+## Layout
+
+Five blocks are drawn, each by one short gdstk script in layout/ that places the kit's npn13G2 cells and
+its MOS, npn, rppd and cap_cmim PCells and draws every wire: the ATC core (both peak detectors and the
+amplitude detector) and the signal path from lvl_shift to cml_drv. `make layout` draws them, extracts
+each through signoff for capacitance, merges each MOS's fingers back into one device, leaves the shorted
+dummies out and draws the pictures below. Every bench simulates these extracted netlists. trim_dac,
+pol_sense and bias are still schematics with estimated wire loads, and the wires between blocks carry
+marked estimates in spice/burst_la.spice until the macro is assembled.
+
+| Block | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| atc_core | 116.4 x 204.9 | 23,375 | hold units ABBA over BAAB with a dummy at each end; charging followers p n n p twice between their cascodes, with npn dummies; readouts split p n n p with shorted dummies; the two source mirrors interleaved |
+| lvl_shift | 112.2 x 54.9 | 6,160 | eight followers D p n n p n p p n D; the two legs mirrored about the centre; the lv PMOS followers side by side |
+| sub_net | 26.8 x 17.1 | 458 | four 930 ohm rppd as w=1u halves, ABCD DCBA between dummies; input and output tracks of equal length |
+| ch_stage | 96.0 x 96.0 | 9,216 | 6 + 6 input units common-centroid over two rows with dummies; 4 + 4 transimpedance units interdigitated; the layout mirrored about its centre |
+| cml_drv | 182.6 x 34.6 | 6,318 | each Nx=10 as two Nx=5 units, A B B A; loads side by side; the 8 mA tail in four quarters, two on each side of the pair |
+
+Each block has a configuration of kind analog (signoff/BLOCK.toml) in which signoff runs DRC, LVS and
+extraction on it and on its drawn neighbours, and judges one row on its extracted netlist with those
+neighbours as loads. signoff's DRC runs no antenna rules, and density rules only on cells marked for them.
+
+| Configuration | Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| atc_core | row 4: threshold error 8 ns after burst start, 10 and 600 mVpp | at most 15% | ROW4_TT | ROW4_SC | ROW4_FH |
+| lvl_shift | -3 dB frequency from the input to lsp - lsn | at least 5 GHz | LS_TT | LS_SC | LS_FH |
+| sub_net | -3 dB frequency from lsp - lsn to lap - lan | at least 1.7 GHz | SUB_TT | SUB_SC | SUB_FH |
+| ch_stage | peaking of each stage above its gain at 100 MHz | at most 1 dB | CH_TT | CH_SC | CH_FH |
+| cml_drv | 20-80% output rise and fall behind both stages | at most 130 ps | DRV_TT | DRV_SC | DRV_FH |
+
+sub_net's 1.7 GHz is the pole at which a lone pole gives the output's 130 ps edge. The plan's budget of
+2.5 GHz was already missed on the schematic (design notes, Signal path layout).
 
 ![ATC core layout](doc/plots/atc_core_layout.png)
+![lvl_shift layout](doc/plots/lvl_shift_layout.png)
+![sub_net layout](doc/plots/sub_net_layout.png)
+![ch_stage layout](doc/plots/ch_stage_layout.png)
+![cml_drv layout](doc/plots/cml_drv_layout.png)
+
 The datasheet (doc/datasheet.rst) describes the blocks, pins, burst timing, trim procedure and model, and
 doc/design_review.rst and doc/design_notes.rst keep the review cases and the design failures met so far.
 
