@@ -4,9 +4,6 @@ ovalo-burst noise: input-referred noise to 1 GHz, estimated from .noise
 .param vcm={vdd - 0.6}
 .param rtest_l=4u rtest_w=1u
 
-* The configuration runs KLU, which gives no .noise result, so this deck goes back to the sparse solver.
-.options sparse
-
 * supplies and bias
 vvcc vcc 0 {vdd}
 vvdd vdd_dig 0 {vdd_dig}

@@ -533,6 +533,24 @@ No operating point at ff_hot_low with every block extracted
    every extracted netlist (layout/merge_fingers.py), as LVS leaves them out, because they carry
    nothing. That alone did not cure the failure.
 
+The DAC step followed sub_net's resistance
+   The trim DAC's current meets sub_net's Thevenin resistance at lap/lan, so the 930 ohm resistors took
+   the step down by 10%, to 1.28 to 1.41 mV (dac_step in the clean-clone CI run of b28db37, 1.28 mV at
+   fast_hot against at least 1.35). The bias mirror's diode XMB is now 158 um instead of 176 um, which
+   raises every unit to 2/158 of the 50 uA bias, and XMR1 is scaled with it to keep the reference
+   branch at 10 uA.
+
+Operating points lost on mismatch samples
+   In the same CI run offset_dc's sample 35 at tt and trim's sample 10 at fast_hot found no operating
+   point: an npn's self-heating node went to NaN, and gmin stepping, source stepping and the transient
+   operating point all failed. KLU found sample 35 but lost sample 19 of offset_dc and sample 5 of trim
+   at fast_hot. More iterations, no first plain iteration and a gmin of 1e-11 under the sparse solver
+   did not help. KLU with a gmin of 1e-11 found samples 19 and 35 with the same offsets as the solver
+   that found each (-4.473 and -3.916 codes), so every configuration now runs it. The gmin adds 10 pA/V
+   across each junction, against the hold's 1 uA bias. The noise deck goes back to the sparse solver,
+   because KLU gives no .noise result, and its figure is unchanged (347.37 uVrms at tt from that run's
+   deck run both ways).
+
 The planted faults no longer reached the simulation
    Once sub_net and ch_stage were drawn, their patches changed only the schematics, and signoff
    refused the unchanged extracted netlist as no extraction of the patched cell. Each patch now makes

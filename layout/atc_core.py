@@ -40,6 +40,7 @@ SIZES = {
     "Mpbs": ("nmosHV", 10, 2, 2),
     "Mpbd": ("pmosHV", 10, 1, 2),
     "Rcol": ("rppd", 1, 2.31),
+    "Rbd": ("rppd", 1, 3.8),
     "Mrs": ("nmosHV", 200, 2, 20),
 }
 
@@ -71,7 +72,7 @@ NPN = [
 
 # amp_det: the replica units around the max followers, the collector drop diode at the ends
 REPLICA = ("npn", "cold", "cm", "set")
-DROP = ("npn", "vcc", "vcc", "cold")
+DROP = ("npn", "vcc", "bd", "cold")
 NPN_MAX = [DROP, *[REPLICA] * 4, ("npn", "cold", "inp", "emax"), ("npn", "cold", "inn", "emax"), *[REPLICA] * 4, DROP]
 NPN_REPLICA = [*[REPLICA] * 4, ("npn", "crst", "cm", "vrst"), *[REPLICA] * 4,
                ("Mpa", "tail", "vee", "emax"), ("Mpb", "tail", "steer", "set")]
@@ -90,7 +91,7 @@ N2 = [
 ]
 N3 = [
     ("bank", ("Rc", "inp", "cm"), ("Rc", "inn", "cm"), ("Rcb", "cb_p", "vcc"), ("Rcb", "cb_n", "vcc"),
-     ("Rcol", "vcc", "crst")),
+     ("Rcol", "vcc", "crst"), ("Rbd", "vcc", "bd")),
     ("cap", "Cmax", "emax"), ("cap", "Cset", "set"),
 ]
 # hold capacitor units, ABBA over BAAB, with a shorted dummy at each end of both rows

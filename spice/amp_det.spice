@@ -6,7 +6,11 @@ XRc1 inp cm vee rppd w=1u l=38.5u $ 10 kohm, 0.5% of the input lost
 XRc2 inn cm vee rppd w=1u l=38.5u
 
 * collector drop, keeps the followers below 0.7 V of Vce (G5)
-XQd vcc vcc cold vee npn13G2 Nx=2
+* Its base comes off vcc through a resistor. Tied straight to the supply, it saw the whole supply
+* across its junction in ngspice's first iteration, its self-heating went to NaN, and the operating
+* point of some mismatch samples was lost.
+XQd vcc bd cold vee npn13G2 Nx=2
+XRbd vcc bd vee rppd w=1u l=3.8u $ 1 kohm, about 1 mV at its base current
 
 * max detector
 * emax follows the larger input within a bit and falls at 40 uA over XCmax and the pair's

@@ -128,7 +128,8 @@ These commands install nothing beyond the Python packages in requirements.txt, a
 that has the tools listed below. .ci/run also installs Debian's patch package with apt when it is missing.
 
 ```
-make layout          # the ATC core's GDS, its extracted netlist and doc/plots/atc_core_layout.png
+make layout          # every drawn block's GDS, its extracted netlist and doc/plots/BLOCK_layout.png
+make layout-ch_stage # one block alone
 make model           # the Verilog-A model, compiled by OpenVAF
 make main            # burst_duty at tt: prints its figures and writes build/burst_duty_tt.png
 make flow            # the trim logic through the kit's OpenROAD flow, as bench logic_flow runs it
@@ -137,11 +138,12 @@ make rst-window      # rows 1 and 4 against the timing of rst at every corner (o
 bash .ci/run         # what CI runs: pip packages, then make check (pytest, layout, model, signoff run)
 ```
 
-`make check` is the test command. It runs the known-answer tests, builds the d_cosim library, draws and
-extracts the ATC core (make layout) and then runs `signoff run` on each configuration in signoff/ (which also runs the trim logic's bench in Icarus), and
-prints signoff/pending. `signoff` is the project's
-sign-off tool and is needed; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list.
+`make check` is the test command. It runs the known-answer tests, builds the d_cosim library and the
+model, draws and extracts every drawn block (make layout) and then runs `signoff run` on each
+configuration in signoff/ (burst_la also runs the trim logic's bench in Icarus), and prints
+signoff/pending. `signoff` is the project's sign-off tool and is needed; its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list. signoff's DRC runs no antenna rules, and density rules only on cells marked for them.
 
 | Tool | Use |
 |---|---|
@@ -151,7 +153,7 @@ means that everything that failed is on the pending list.
 | Icarus Verilog | the trim logic's bench |
 | OpenVAF | compiles the Verilog-A model (model/burst_la.va) for ngspice |
 | OpenROAD-flow-scripts under $FLOW_HOME, with Yosys (read_slang) and KLayout | the trim logic through the kit's stock flow (flow/run.py) |
-| Python 3 with numpy, matplotlib, pytest, gdstk | stimuli, measurements, plots, tests, the core's layout |
+| Python 3 with numpy, matplotlib, pytest, gdstk | stimuli, measurements, plots, tests, the layouts |
 | KLayout's Python module ($PYTHON_EXE), Magic, Netgen | the kit's PCells, the layout picture, DRC, LVS and extraction inside signoff |
 
 ## Run times
@@ -187,9 +189,9 @@ stands in signoff/pending. The design notes (CI run time) give the step limits t
 | benches/ | ngspice decks, the whole-circuit fixture, generated stimuli and Vce probes, the crossed-corner configuration |
 | burstla/ | Python: stimuli, measurements, the trim and model benches, the model's fits and records, plots and tables |
 | sizing/ | ngspice sweeps that write the npn13G2 and sg13_hv tables in sizing/tables (make tables) |
-| layout/ | atc_core.py (the core's layout), the PCell step, the finger merge of the extracted netlist, the picture |
+| layout/ | one script a drawn block (atc_core.py, lvl_shift.py, sub_net.py, ch_stage.py, cml_drv.py), draw.py (shared primitives and the PCell step), the finger merge of the extracted netlists, the picture |
 | model/ | burst_la.va, the Verilog-A model of the ATC and the limiter |
 | flow/ | run.py and the ORFS configuration that take sar_trim through the kit's OpenROAD flow |
-| signoff/ | burst_la.toml and atc_core.toml, the locked limits copies, pending |
+| signoff/ | burst_la.toml, atc_core.toml and one configuration a drawn block, drawn/cells.toml (the drawn blocks for the whole-circuit configurations), the locked limits copies, pending |
 | tests/ | known-answer tests, cases/, fixtures/, faults/ |
 | doc/ | datasheet, design review, design notes, plots |
