@@ -23,7 +23,7 @@ Threshold
    mirror into the PMOS gate. In the dark the limit is 0.32 to 0.45 mA, above the followers' own current,
    so they stay out of saturation through the reset. A 600 mVpp burst's p follower meets that limit in
    the first bit, and with the charge of its collector node the threshold settles to within 15% of the
-   swing in 0.55 to 0.68 ns. The gate reaches its loud level (about 2 mA) 1.2 to 1.4 ns after the first
+   swing in 0.56 to 0.68 ns. The gate reaches its loud level (about 2 mA) 1.2 to 1.4 ns after the first
    loud bit and returns to quiet about 5 ns into the guard. A 10 mVpp burst settles in 1.9 to 2.1 ns on
    the followers' own exponential law (see Open items). Figures are from the extracted core in the CI run
    named under Performance (atc_settle and the model bench's fit), except the time vgc takes, which comes
@@ -41,7 +41,7 @@ Subtraction
 
 Limiter
    Two Cherry-Hooper stages (3.35 mA each) and a CML driver (8 mA, 100 ohm rppd loads) give at least
-   52 dB from the input to the output at 625 MHz (la_ac, the CI run named under Performance), so a
+   51.9 dB from the input to the output at 625 MHz (la_ac, the CI run named under Performance), so a
    10 mVpp burst overdrives the output several times. Each stage's input pair is cascoded and built from
    Nx=2 units, so that the heat that the first stage takes up while the guard holds it fully switched
    after a loud burst has gone by the 16th bit of the next burst.
@@ -198,27 +198,29 @@ has not been rerun on the second revision.
 Performance
 -----------
 
-The table is from ``bash .ci/run`` in a clean clone of commit fea0143 (2026-12-20), which ended SIGNOFF OPEN
-for both configurations in 26 minutes (``make datasheet-plots`` writes it from that run). The ATC core is
-simulated from its extracted layout and the other blocks from their schematics, and row model_settling
-compares the Verilog-A model with them. Each cell is the value nearest its limit over the run's
+The table is from ``bash .ci/run`` in a clean clone of commit 18e95af (2026-12-21), which took 41 minutes
+(``make datasheet-plots`` writes it from that run). Every configuration ended SIGNOFF PASS except
+burst_la, which failed only on rows that signoff/pending lists. The ATC core, lvl_shift, sub_net,
+ch_stage and cml_drv are simulated from their extracted layouts and trim_dac, pol_sense and bias from
+their schematics, and row model_settling compares the Verilog-A model with them. Each cell is the value nearest its limit over the run's
 amplitudes, supplies, preamble periods and mismatch samples at that corner. A row with one corner runs
 there alone, the logic rows run once, and supply_current is the specification's figure at 2.5 V and the
 typical corner.
 
 .. include:: signoff_table.rst
 
-Every row is met except settle_quiet, a project row (see Open items). The trimmed bursts run through at
-every corner: at slow_cold the three samples end on codes 16, 18 and 14 with no bit error and 48.6 to
-50.7% from bit 16, and at fast_hot on codes 14, 18 and 12 with no bit error. The drawn core's own
-configuration reads row 4 on the extracted core at every corner and holds it open only because its bench
-also loads the core with schematic blocks (signoff/pending).
+Every row is met except three (see Open items): settle_quiet, a project row, trim_residual at fast_hot
+sample 5, whose offset needs more than the DAC's 16 codes, and offset_range, whose 3-sigma spread reaches
++15.9 codes. The trimmed bursts run through at every corner: at slow_cold the three samples end on codes
+17, 14 and 13 and at fast_hot on codes 18, 13 and 10, with no bit error and 49.1 to 53.4% from bit 16.
+The drawn core's own configuration meets row 4 on the extracted core and its extracted loads at every
+corner (4.2 to 5.9%).
 
 .. image:: plots/burst_duty_tt.png
    :alt: The quiet burst after the loud one at tt: input, lap - lan and output
 
-The plot is drawn by ``python3 -m burstla.plot`` from the burst_duty run at tt of the CI run named above
-(extracted core). The grey line marks the quiet burst's first bit and the red line its 16th.
+The plot is drawn by ``python3 -m burstla.plot`` from the burst_duty run at tt of the clean-clone CI run
+of fea0143 (extracted core, schematic signal path); it was not redrawn from the run named above. The grey line marks the quiet burst's first bit and the red line its 16th.
 
 Trim logic
 ----------
@@ -293,17 +295,17 @@ both. The table and the plot below are from the model bench of the CI run named 
      - 600 mVpp, model / extracted core
      - Worst difference (row 7, at most 25%)
    * - tt
-     - 1.925 / 2.028 ns
-     - 0.516 / 0.618 ns
-     - 16.5%
+     - 1.924 / 2.013 ns
+     - 0.516 / 0.620 ns
+     - 16.8%
    * - slow_cold
-     - 1.901 / 1.942 ns
-     - 0.488 / 0.555 ns
-     - 12.0%
+     - 1.902 / 1.924 ns
+     - 0.487 / 0.555 ns
+     - 12.3%
    * - fast_hot
-     - 1.938 / 2.098 ns
-     - 0.547 / 0.676 ns
-     - 19.1%
+     - 1.937 / 2.084 ns
+     - 0.549 / 0.681 ns
+     - 19.4%
 
 The model settles faster than the transistors at 600 mVpp at every corner, because its loud limit is the
 peak current read after the loud reset, an upper figure for the loud limit that vgc reaches only 1.2 to
@@ -377,9 +379,9 @@ blocks are estimates in spice/burst_la.spice until the blocks are assembled into
      - Area (um2)
      - Devices of the schematic
    * - atc_core
-     - 116.4 x 204.9
-     - 23,375
-     - 60
+     - 116.4 x 204.3
+     - 23,306
+     - 61
    * - lvl_shift
      - 112.2 x 54.9
      - 6,160
@@ -489,14 +491,18 @@ silent (bench trim, 10 fixed-seed samples at each corner).
 .. image:: plots/trim_residual.png
    :alt: Offset after trim for each mismatch sample at each corner
 
-After the search the offset at the input is at most 0.66, 0.72 and 0.54 mV at tt, slow_cold and
-fast_hot over the ten samples of each (bench trim, the CI run named above, row trim_residual).
+After the search the offset at the input is at most 0.75, 0.75 and 0.49 mV at tt, slow_cold and
+fast_hot over the ten samples of each, except sample 5 at fast_hot, whose offset is beyond the DAC's
+range: the search ends on code 0 and leaves 3.36 mV (bench trim, the CI run named above, row
+trim_residual, listed in signoff/pending).
 
 Offset before trim
    Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, the CI run named above) the offset
-   that the trim must cancel has a mean of +0.10 codes and a sigma of 4.13 codes, which is +0.15 mV and
-   6.2 mV at the input at 1.5 mV a code. Its 3-sigma spread is -12.3 to +12.5 codes from code 10000,
-   inside the DAC's 16 codes each way (row offset_range). The bench finds the offset as the differential
+   that the trim must cancel has a mean of +1.38 codes and a sigma of 4.85 codes, which is +2.1 mV and
+   7.3 mV at the input at 1.5 mV a code. Its 3-sigma spread is -13.2 to +15.9 codes from code 10000,
+   which exceeds the 15 codes of row offset_range (listed in signoff/pending) and nearly reaches the DAC's 16
+   codes each way. The second revision read -12.3 to +12.5 codes; the cause of the wider spread is not
+   found yet (design notes, Signal path layout). The bench finds the offset as the differential
    current at lap/lan that nulls the output, and counts it in codes by the null current of code 10001.
 
 .. image:: plots/offset_before_trim.png

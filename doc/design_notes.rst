@@ -541,15 +541,44 @@ The DAC step followed sub_net's resistance
    branch at 10 uA.
 
 Operating points lost on mismatch samples
-   In the same CI run offset_dc's sample 35 at tt and trim's sample 10 at fast_hot found no operating
-   point: an npn's self-heating node went to NaN, and gmin stepping, source stepping and the transient
-   operating point all failed. KLU found sample 35 but lost sample 19 of offset_dc and sample 5 of trim
-   at fast_hot. More iterations, no first plain iteration and a gmin of 1e-11 under the sparse solver
-   did not help. KLU with a gmin of 1e-11 found samples 19 and 35 with the same offsets as the solver
-   that found each (-4.473 and -3.916 codes), so every configuration now runs it. The gmin adds 10 pA/V
-   across each junction, against the hold's 1 uA bias. The noise deck goes back to the sparse solver,
-   because KLU gives no .noise result, and its figure is unchanged (347.37 uVrms at tt from that run's
-   deck run both ways).
+   In the clean-clone CI run of b28db37 offset_dc's sample 35 at tt and trim's sample 10 at fast_hot
+   found no operating point. ngspice reported that the temperature limiting function received NaN,
+   and gmin stepping, source stepping and the transient operating point then all failed. KLU found
+   sample 35 but lost others, and the CI run of 4a30521 with KLU and a gmin of 1e-11 lost six runs
+   (offset_dc, trim, trimmed_burst and the model's limiter bench), so solver settings only moved the
+   failure about. Turning the npn13G2 self-heating off in sample 35's deck found the point, and doing
+   that for one device at a time named amp_det's collector-drop npn XQd. Its collector and base sat
+   straight on vcc, so ngspice's first iteration, which starts the emitter at 0 V, put the whole supply
+   across its base-emitter junction and its self-heating overflowed. Its base now comes off vcc through
+   1 kohm (XRbd, about 1 mV at its base current), whose node also starts at 0 V, and every configuration
+   is back on the sparse solver. The same device sat in the core of the earlier releases, whose CI runs
+   happened to find every point. The hazard is any junction tied straight between a supply and a node
+   that starts at 0 V.
+
+The offset before trim outgrew the DAC's range
+   In the clean-clone CI run of 18e95af the offset before trim (offset_dc, 40 samples at tt) has a
+   3-sigma spread of -13.2 to +15.9 codes, against -12.3 to +12.5 in the second revision's run, and
+   trim's sample 5 at fast_hot needs more than the DAC's 16 codes: the search ends on code 0 and
+   leaves 3.36 mV (row trim_residual, at most 1 mV). The same sample ends on codes 1 and 5 at tt and
+   slow_cold, so it is a real tail of the spread, not a failed search. Both rows stand in
+   signoff/pending. The cause is not found yet. Every sample's mismatch draw changed with the drawn
+   netlists, so no sample can be compared with its earlier self, and a spread read from 40 samples is
+   itself uncertain by about 11%. sub_net's 930 ohm scaled the code's voltage down by 10% and the DAC's
+   unit up by 11% together. Four times the area in the devices of lvl_shift's new clamp (XMtp, XRtp,
+   XRbp) left the spread unchanged (14.613 against 14.616 codes, schematic lvl_shift, paired samples).
+   The next steps are a paired run of the first release's lvl_shift and trim_dac against these, and a
+   larger unit in the DAC only if dac_step keeps its 1.65 mV ceiling at slow_cold.
+
+Figures that moved with the drawn blocks
+   Between the clean-clone CI run of fea0143 (signal path schematic) and that of 18e95af (every block
+   of the signal path extracted), the output edges at fast_hot went from 34 / 38 to 37 / 42 ps (at most
+   130), the chain gain at fast_hot from 52.2 to 51.9 dB (at least 46), the peaking at slow_cold from
+   0.35 to 0.26 dB, the input noise at fast_hot from 386 to 372 uVrms, row 4 at fast_hot from 4.9 to
+   5.9%, the least readout current from 0.42 to 0.38 mA (at least 0.35) and row 7 at fast_hot from 19.1
+   to 19.4%. The supply current stayed at 21.4 mA. ch_stage's own runs put about 0.3 dB of the gain and
+   8% of the bandwidth on its wiring, lvl_shift's new clamp accounts for most of row 4's rise (above),
+   and sub_net's 930 ohm draws 11% more current from the readouts. We did not split the other moves
+   between the wiring and these changes.
 
 The planted faults no longer reached the simulation
    Once sub_net and ch_stage were drawn, their patches changed only the schematics, and signoff

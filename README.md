@@ -40,7 +40,7 @@ marked estimates in spice/burst_la.spice until the macro is assembled.
 
 | Block | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
-| atc_core | 116.4 x 204.9 | 23,375 | hold units ABBA over BAAB with a dummy at each end; charging followers p n n p twice between their cascodes, with npn dummies; readouts split p n n p with shorted dummies; the two source mirrors interleaved |
+| atc_core | 116.4 x 204.3 | 23,306 | hold units ABBA over BAAB with a dummy at each end; charging followers p n n p twice between their cascodes, with npn dummies; readouts split p n n p with shorted dummies; the two source mirrors interleaved |
 | lvl_shift | 112.2 x 54.9 | 6,160 | eight followers D p n n p n p p n D; the two legs mirrored about the centre; the lv PMOS followers side by side |
 | sub_net | 26.8 x 17.1 | 458 | four 930 ohm rppd as w=1u halves, ABCD DCBA between dummies; input and output tracks of equal length |
 | ch_stage | 96.0 x 96.0 | 9,216 | 6 + 6 input units common-centroid over two rows with dummies; 4 + 4 transimpedance units interdigitated; the layout mirrored about its centre |
@@ -49,14 +49,16 @@ marked estimates in spice/burst_la.spice until the macro is assembled.
 Each block has a configuration of kind analog (signoff/BLOCK.toml) in which signoff runs DRC, LVS and
 extraction on it and on its drawn neighbours, and judges one row on its extracted netlist with those
 neighbours as loads. signoff's DRC runs no antenna rules, and density rules only on cells marked for them.
+The figures below are from the CI run named under Results, where each of these configurations ended
+SIGNOFF PASS. Areas are signoff's own figures.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| atc_core | row 4: threshold error 8 ns after burst start, 10 and 600 mVpp | at most 15% | ROW4_TT | ROW4_SC | ROW4_FH |
-| lvl_shift | -3 dB frequency from the input to lsp - lsn | at least 5 GHz | LS_TT | LS_SC | LS_FH |
-| sub_net | -3 dB frequency from lsp - lsn to lap - lan | at least 1.7 GHz | SUB_TT | SUB_SC | SUB_FH |
-| ch_stage | peaking of each stage above its gain at 100 MHz | at most 1 dB | CH_TT | CH_SC | CH_FH |
-| cml_drv | 20-80% output rise and fall behind both stages | at most 130 ps | DRV_TT | DRV_SC | DRV_FH |
+| atc_core | row 4: threshold error 8 ns after burst start, 10 / 600 mVpp | at most 15% | 4.4 / 5.0% | 4.2 / 4.3% | 5.2 / 5.9% |
+| lvl_shift | -3 dB frequency from the input to lsp - lsn | at least 5 GHz | 7.20 | 7.12 | 7.15 |
+| sub_net | -3 dB frequency from lsp - lsn to lap - lan | at least 1.7 GHz | 2.06 | 1.84 | 2.30 |
+| ch_stage | peaking of each stage above its gain at 100 MHz | at most 1 dB | 0.00 | 0.00 | 0.08 |
+| cml_drv | 20-80% output rise / fall behind both stages | at most 130 ps | 21 / 20 | 20 / 20 | 24 / 24 |
 
 sub_net's 1.7 GHz is the pole at which a lone pole gives the output's 130 ps edge. The plan's budget of
 2.5 GHz was already missed on the schematic (design notes, Signal path layout).
@@ -72,55 +74,69 @@ doc/design_review.rst and doc/design_notes.rst keep the review cases and the des
 
 ## Results
 
-The ATC core's figures are from its extracted layout (C only, MOS fingers merged); every other block is
-hand-written SPICE with estimated wire loads. The corners are tt (2.5 V, 27 C), slow_cold (ss, 2.375 V,
--40 C, wcs passives and HBT) and fast_hot (ff, 2.625 V, 85 C, bcs). What is not met is
-listed in signoff/pending.
+Every figure below comes from the extracted netlists of the drawn blocks (C only, MOS fingers merged,
+shorted dummies left out); trim_dac, pol_sense and bias are hand-written SPICE with estimated wire loads,
+and so are the wires between blocks. The corners are tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, wcs
+passives and HBT) and fast_hot (ff, 2.625 V, 85 C, bcs). What is not met is listed in signoff/pending.
 
-The run is `bash .ci/run` in a clean clone of commit fea0143 on 2026-12-20 (`signoff run` on
-signoff/atc_core.toml and signoff/burst_la.toml). Both configurations ended SIGNOFF OPEN in 26 minutes, and
-every planted fault was caught: the layout fault by LVS, the sub_net fault by main_data_tt, the ch_stage
-fault by limiter_gain and the sar_trim fault by the logic bench. Each cell gives the value nearest its
-limit over the run's amplitudes, supplies, periods and samples at that corner. doc/datasheet.rst has the
-table of every row, generated from the same run.
+The run is `bash .ci/run` in a clean clone of commit 18e95af on 2026-12-21, with an empty HOME. It took
+41 minutes. The drawn core's configuration and the four block configurations ended SIGNOFF PASS, and
+burst_la failed only on rows that signoff/pending now lists (settle_quiet, trim_residual and
+offset_range), so with that list it ends SIGNOFF OPEN. Every planted fault was caught: the layout fault
+by LVS, the sub_net fault by main_data_tt, the ch_stage fault by limiter_gain and by model_gain, and the
+sar_trim fault by the logic bench. Each cell gives the value nearest its limit over the run's amplitudes,
+supplies, periods and samples at that corner. doc/datasheet.rst has the table of every row, generated
+from the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Main function: bit errors from bit 16 of 10 mVpp after 600 mVpp | 0 | 0 | 0 | 0 |
-| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 50.5% | 50.4% | 50.7% |
+| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 50.7% | 50.6% | 50.8% |
 | 2: errors over 127-bit PRBS7, 10 and 600 mVpp | 0 | 0 | 0 | 0 |
-| 3: output swing | at least 400 mVppd | 527 | 517 | 528 |
-| 3: 20-80% rise / fall | at most 130 ps | 25 / 27 | 20 / 20 | 34 / 38 |
-| 4: threshold error 8 ns after burst start, extracted core | at most 15% | 4.0% | 3.6% | 4.9% |
-| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.66 | 0.72 | 0.54 |
+| 3: output swing | at least 400 mVppd | 528 | 517 | 528 |
+| 3: 20-80% rise / fall | at most 130 ps | 27 / 29 | 22 / 22 | 37 / 42 |
+| 4: threshold error 8 ns after burst start, extracted core | at most 15% | 5.0% | 4.3% | 5.9% |
+| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.75 | 0.75 | 3.36 (missed) |
 | 6: supply current at 2.5 V | at most 31 mA | 21.4 | | |
-| 7: model's settling time against the transistors' | within 25% | 16.5% | 12.0% | 19.1% |
-| Threshold settling to 15%, 600 mVpp, extracted core | at most 0.8 ns | 0.62 | 0.55 | 0.68 |
-| Threshold settling to 15%, 10 mVpp, extracted core | at most 1.1 ns | 2.03 (missed) | 1.94 (missed) | 2.10 (missed) |
-| Hold overshoot, 600 mVpp | at most 6 mV | 0 | 0 | 0.04 |
+| 7: model's settling time against the transistors' | within 25% | 16.8% | 12.3% | 19.4% |
+| Threshold settling to 15%, 600 mVpp | at most 0.8 ns | 0.62 | 0.56 | 0.68 |
+| Threshold settling to 15%, 10 mVpp | at most 1.1 ns | 2.01 (missed) | 1.92 (missed) | 2.08 (missed) |
+| Hold overshoot, 600 mVpp | at most 6 mV | 0 | 0 | 0.03 |
 | Charging followers' forward Vbc through the guard and reset | at most 0.4 V | 0.26 | 0.33 | 0.19 |
 | npn13G2 Vce at 2.625 V | at most 1.5 V | 1.32 | 1.40 | 1.26 |
-| Cherry-Hooper peaking | at most 1 dB | 0.27 | 0.35 | 0.11 |
-| Trim DAC step at the input, 625 MHz sine null | 1.35 to 1.65 mV | 1.43 | 1.53 | 1.37 |
-| Main function after the circuit's own trim (5, 3 and 3 samples) | 0 errors, 45 to 55% | 0, 48.9% | 0, 48.6% | 0, 49.0% |
+| sg13_lv pair voltage through the bursts at 2.625 V / through the trim codes | at most 1.2 V | 1.09 / 0.94 | 0.99 / 1.04 | 1.17 / 0.84 |
+| Cherry-Hooper peaking | at most 1 dB | 0.17 | 0.26 | 0.05 |
+| Trim DAC step at the input, 625 MHz sine null | 1.35 to 1.65 mV | 1.49 | 1.58 | 1.43 |
+| Offset before trim, 3 sigma of 40 samples at tt | within 15 codes | -13.2 to +15.9 (missed) | | |
+| Main function after the circuit's own trim (5, 3 and 3 samples) | 0 errors, 45 to 55% | 0, 48.6 to 52.6% | 0, 49.1 to 53.4% | 0, 49.8 to 51.0% |
 | Trim logic: violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, at least 0 | 0, 3.72 ns, 0.11 ns | | |
-| Stretch: row 1 at 5 mVpp | 45 to 55% | 50.7% | 50.4% | 50.8% |
-| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 364 | 333 | 386 |
+| Stretch: row 1 at 5 mVpp | 45 to 55% | 50.9% | 50.7% | 50.9% |
+| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 348 | 317 | 372 |
 
-The project's own rows hold too: the chain gain at 625 MHz is 58.6, 66.2 and 52.2 dB (at least 46),
-pol_sense settles in 1.08, 1.33 and 1.01 ns (at most 2), the DAC's zero is 57, 31 and 66 uV at lap/lan
-(within 75), the least readout current is 0.46, 0.50 and 0.42 mA (at least 0.35), an rppd gives 4kTR in
-.noise, and the offset before trim (offset_dc, 40 samples at tt) has a 3-sigma spread of -12.3 to +12.5
-codes (within 15). The 10 mVpp settling row is missed: with the charging followers kept out of saturation
-through the reset, a quiet burst's holds climb on the followers' own exponential law, and the design notes
-(Second revision) show that this row and the followers' junction row cannot both hold with this reset
-timing. In the drawn core's own configuration DRC, LVS, extraction and the planted layout fault pass, and
-row 4 is read on the extracted core; signoff holds it open there because its bench also loads the core
-with lvl_shift, sub_net and ch_stage, which are not drawn yet.
+The project's own rows hold too: the chain gain at 625 MHz is 58.4, 66.0 and 51.9 dB (at least 46), and
+the model fits 59.3, 67.1 and 52.6 dB (row model_gain, at least 46); pol_sense settles in 1.11, 1.35 and
+1.04 ns (at most 2); the DAC's zero is 60, 33 and 70 uV at lap/lan (within 75); the least readout
+current is 0.42, 0.46 and 0.38 mA (at least 0.35); and an rppd gives 4kTR in .noise. Three rows are
+missed. The 10 mVpp settling row is missed by physics: with the charging followers kept out of
+saturation through the reset, a quiet burst's holds climb on the followers' own exponential law, and the
+design notes (Second revision) show that this row and the followers' junction row cannot both hold with
+this reset timing. The offset before trim now spreads to +15.9 codes at 3 sigma, and one of the thirty
+trimmed samples (fast_hot, sample 5) needs more than the DAC's 16 codes, so the search leaves 3.36 mV;
+the other 29 leave at most 0.75 mV. The cause of the wider spread is not found yet (design notes, Signal
+path layout).
+
+Against the last run on schematic blocks (fea0143), the drawn signal path moved these figures toward their
+limits: the output edges at fast_hot from 34 / 38 to 37 / 42 ps (limit 130), the chain gain at fast_hot
+from 52.2 to 51.9 dB (at least 46), the input noise at fast_hot from 386 to 372 uVrms (at most 500), the
+threshold error at 600 mVpp at fast_hot from 4.9 to 5.9% (at most 15), the least readout current from
+0.42 to 0.38 mA (at least 0.35), and row 7 at fast_hot from 19.1 to 19.4% (within 25). The peaking fell
+(0.35 to 0.26 dB at slow_cold) and the supply current stayed at 21.4 mA. The design notes (Signal path
+layout) say which change moved each.
 
 The Verilog-A model (model/burst_la.va) is fitted at each corner by the model bench from block benches of
 the same netlists, and carries the records that are too long for CI (`make model-records`): the
-acquisition sweep from 10 to 600 mVpp and 1,000 bursts of random amplitude at each corner.
+acquisition sweep from 10 to 600 mVpp and 1,000 bursts of random amplitude at each corner. Those records
+and `make rst-window` were not rerun on the drawn signal path.
 
 ## Running it
 
@@ -158,27 +174,30 @@ list. signoff's DRC runs no antenna rules, and density rules only on cells marke
 
 ## Run times
 
-The table gives each bench's runs in a clean-clone CI run of commit c8cade0 (the same circuit as the
-results above, with later changes to documents only), in CPU seconds of one ngspice thread with the other
-runs sharing the 8 cores. `make cpu-time` sums them after a run.
+CI's budget is a clean-clone `bash .ci/run` within 45 minutes of wall time on 8 cores. The run named under
+Results took 41 minutes (244 CPU-minutes of user time, 225 CPU-minutes of simulation by `make cpu-time`,
+which also counts the planted faults' runs). The table gives each bench's runs in that run, in CPU
+seconds of one ngspice thread with the other runs sharing the 8 cores, beside a clean-clone run of
+789a831, the last circuit with only the ATC core drawn (163.8 CPU-minutes of simulation in all).
 
-| Bench | Runs in CI | Longest run (CPU s) | All runs (CPU minutes) |
-|---|---|---|---|
-| trimmed_burst | 11 | 173 | 27.5 |
-| burst_duty | 9 | 201 | 27.4 |
-| trim | 30 | 78 | 26.4 |
-| prbs | 6 | 200 | 17.8 |
-| atc_settle (extracted core, in both configurations) | 12 | 109 | 16.2 |
-| model | 3 | 270 | 10.8 |
-| dac_step | 3 | 49 | 2.3 |
-| logic_flow | 1 | 149 | 2.5 |
+| Bench | Runs in CI | Longest run (CPU s) | All runs (CPU minutes) | All runs on 789a831 |
+|---|---|---|---|---|
+| trimmed_burst | 11 | 316 | 47.2 | 35.4 |
+| burst_duty | 9 | 428 | 46.4 | 33.4 |
+| trim | 30 | 180 | 42.9 | 31.9 |
+| prbs | 6 | 365 | 29.4 | 22.7 |
+| model | 3 | 336 | 14.9 | 12.2 |
+| atc_settle, burst_la and atc_core | 12 | 139 | 20.2 | 20.2 |
+| dac_step | 3 | 89 | 3.4 | |
+| logic_flow | 1 | 200 | 3.3 | |
+| drv_edge and path_ac (block configurations) | 12 | 3 | 0.1 | |
 
-That run took 22 minutes on 8 cores, 144.4 CPU-minutes of user time and 133.1 CPU-minutes of simulation by
-`make cpu-time`. Two other clean-clone runs on the same circuit took more: fea0143 (named above) 26 minutes,
-171.7 CPU-minutes of user time and 157.1 of simulation, and a440fec (the last, after changes to documents
-and to how the gate study reads the overshoot) 25 minutes, 169.8 and 155.9. Two of the three runs are over the aim of about 150
-CPU-minutes that keeps a 2-core machine inside CI's two hours (145 on the first release), so the CI time
-stands in signoff/pending. The design notes (CI run time) give the step limits that brought the simulations there.
+The whole-circuit benches grew by about a third. The extracted signal path adds 376 wiring capacitors
+and the resistor bodies' own nets to every run, and burst_duty saves the thin-oxide devices' nodes as
+well. We did not separate the two. The
+model_gain fault adds one more fitted model at each corner (about 5 minutes of wall time in the faults).
+CPU time is a noisy measure here: four clean-clone runs of 789a831 and its document-only neighbours
+spread from 133 to 164 CPU-minutes, so a single run's growth is only good to about 20%.
 
 ## Layout of the repository
 
