@@ -174,8 +174,10 @@ list. signoff's DRC runs no antenna rules, and density rules only on cells marke
 
 ## Run times
 
-CI's budget is a clean-clone `bash .ci/run` within 45 minutes of wall time on 8 cores. The run named under
-Results took 41 minutes (244 CPU-minutes of user time, 225 CPU-minutes of simulation by `make cpu-time`,
+CI's budget is a clean-clone `bash .ci/run` within 45 minutes of wall time on 8 cores. A clean-clone run of
+b89be05 (the same circuit, with signoff/pending and documents only changed since) exited 0 in 38 minutes,
+with burst_la SIGNOFF OPEN and every other configuration SIGNOFF PASS. The run named under Results took
+41 minutes (244 CPU-minutes of user time, 225 CPU-minutes of simulation by `make cpu-time`,
 which also counts the planted faults' runs). The table gives each bench's runs in that run, in CPU
 seconds of one ngspice thread with the other runs sharing the 8 cores, beside a clean-clone run of
 789a831, the last circuit with only the ATC core drawn (163.8 CPU-minutes of simulation in all).
