@@ -15,9 +15,17 @@ check: test cosim model layout signoff
 test:
 	python3 -m pytest -q tests
 
+# Each configuration's output is kept in build/signoff-NAME.log; the last lines repeat every verdict and,
+# for a configuration that failed, its failing items that are not on the pending list and its last lines,
+# so that the end of a CI log says which one failed and why.
 signoff: cosim model layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	@status=0; failed=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff-$$name.log 2>&1; rc=$$?; cat build/signoff-$$name.log; \
+	    if [ $$rc -ne 0 ]; then status=1; failed="$$failed $$name"; fi; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "verdicts:"; for config in $(CONFIGS); do grep -h "^SIGNOFF" build/signoff-$$(basename $$config .toml).log | cut -c1-120; done; \
+	for name in $$failed; do echo "$$name failed:"; grep -h -E "^ +fail " build/signoff-$$name.log | grep -v "\[open:" | cut -c1-240; \
+	    tail -3 build/signoff-$$name.log | cut -c1-240; done; exit $$status
 
 # CPU time of the last signoff run: ngspice's analysis time of every deck, and the CPU time that each
 # command bench prints
