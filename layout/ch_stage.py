@@ -12,7 +12,8 @@ SIZES = {
     "tail_half": ("nmosHV", 150, 1, 30),
     "mirror": ("nmosHV", 10, 1, 2),
     "shift_sink": ("nmosHV", 30, 1, 6),
-    "unit": ("npn13G2", 2),
+    "input_unit": ("npn13G2", 1),
+    "tia_unit": ("npn13G2", 2),
     "cascode": ("npn13G2", 4),
     "load": ("rppd", 4, 3.62),
     "shift": ("rppd", 2, 21.5),
@@ -28,7 +29,8 @@ SIZES = {
 FEEDBACK_ROOM = 15
 
 # The layout is mirrored about x = 0: the p side (ip, ca, xa, sa, op) on the left.
-PITCH = 8.95
+PAIR_PITCH = 6.7
+TIA_PITCH = 8.95
 ROW = 8.0
 Y_N2, Y_N1 = -19.7, -10.2
 Y_PAIR = (0.0, ROW)
@@ -38,8 +40,9 @@ Y_CAP = Y_CASCODE + 2.8
 Y_TIA = (Y_CAP + 35.2, Y_CAP + 35.2 + ROW)
 Y_TOP = 73.0
 
-# Input pair in two rows, checkerboard, dummy at each end: A is the ip side, B the in side.
-PAIR_ROWS = ["DABABABD", "DBABABAD"]
+# Input pair in two rows, checkerboard, dummy at each end: A is the ip side, B the in side. At this
+# pitch the pSD of neighbouring units just touch, which fits fourteen units across the block.
+PAIR_ROWS = ["DABABABABABABD", "DBABABABABABAD"]
 TIA_ROWS = ["ABAB", "BABA"]
 
 # Tracks relative to the row below (collectors and emitters) and above (bases). Both nets of a pair
@@ -53,6 +56,9 @@ TIA_TRACKS = [
     {"below": {"sa": -1.7, "sb": -2.5}, "above": {"on": 2.0, "tail2": 3.0, "op": 4.0}},
 ]
 WIDE = {"tail1": 0.8, "tail2": 0.8}
+
+# Stub offsets towards a unit's outer side, by Nx: collector, emitter, base
+STUBS = {1: (0.7, -0.7, 0.1), 2: (1.4, -1.2, 0.1)}
 
 LEFT_VEE, LEFT_VCC = -45.5, -47.5
 X_IB, X_IP, X_VEE, X_TAIL2 = -3.5, -1.5, 3.5, 5.0
@@ -135,29 +141,28 @@ class Stage:
         contacts(self.top, left + 0.1, y - 3.13, right - 0.1, y - 2.63)
         self.box(M1, left + 0.05, y - 3.06, right - 0.05, y - 2.70)
 
-    def unit(self, x, y, letter, nets, tracks):
-        """One Nx=2 unit of a matched pair; the stubs sit on the outer side of the unit on both halves."""
-        self.npn("unit", x, y)
+    def unit(self, key, x, y, letter, nets, tracks):
+        """One unit of a matched pair; the stubs sit on the outer side of the unit on both halves."""
+        self.npn(key, x, y)
         side = -1 if x < 0 else 1
         if letter == "D":
-            # collector, emitter and base all on vee, so that LVS drops the dummy
-            via(self.top, V1, x + side * 1.4, y + 1.24)
-            via(self.top, V1, x + side * 1.4, y - 2.88)
-            self.vertical(M2, x + side * 1.4, y - 2.88, y + 1.24)
-            self.box(M1, x - 0.2, y - 2.8, x + 0.2, y - 1.1)
+            # One M1 strip puts collector, emitter and base on vee, so that LVS drops the dummy. It
+            # meets all three only in an Nx=1 unit.
+            self.box(M1, x - 0.3, y - 2.88, x + 0.3, y + 1.25)
             return
         collector, base, emitter = nets[letter]
-        via(self.top, V1, x + side * 1.4, y + 1.24)
-        self.stub(collector, y + tracks["above"][collector], x + side * 1.4, y + 1.24)
-        self.stub(emitter, y + tracks["above"][emitter], x - side * 1.2, y + 0.4)
-        self.box(M1, x + side * 0.1 - 0.15, y - 1.6, x + side * 0.1 + 0.15, y - 1.1)
-        via(self.top, V1, x + side * 0.1, y - 1.4)
-        self.stub(base, y + tracks["below"][base], x + side * 0.1, y - 1.4)
+        to_collector, to_emitter, to_base = (side * offset for offset in STUBS[SIZES[key][1]])
+        via(self.top, V1, x + to_collector, y + 1.24)
+        self.stub(collector, y + tracks["above"][collector], x + to_collector, y + 1.24)
+        self.stub(emitter, y + tracks["above"][emitter], x + to_emitter, y + 0.4)
+        self.box(M1, x + to_base - 0.15, y - 1.6, x + to_base + 0.15, y - 1.1)
+        via(self.top, V1, x + to_base, y - 1.4)
+        self.stub(base, y + tracks["below"][base], x + to_base, y - 1.4)
 
-    def array(self, rows, ys, nets, tracks):
+    def array(self, key, pitch, rows, ys, nets, tracks):
         for pattern, y, row_tracks in zip(rows, ys, tracks):
             for index, letter in enumerate(pattern):
-                self.unit((index - (len(pattern) - 1) / 2) * PITCH, y, letter, nets, row_tracks)
+                self.unit(key, (index - (len(pattern) - 1) / 2) * pitch, y, letter, nets, row_tracks)
 
     def resistor(self, key, x, y):
         """A vertical rppd with its left edge at x and the centre of its lower contact at y; returns the upper contact's y."""
@@ -198,7 +203,7 @@ class Stage:
 
     def pair(self):
         nets = {"A": ("ca", "ip", "tail1"), "B": ("cb", "in", "tail1")}
-        self.array(PAIR_ROWS, Y_PAIR, nets, PAIR_TRACKS)
+        self.array("input_unit", PAIR_PITCH, PAIR_ROWS, Y_PAIR, nets, PAIR_TRACKS)
         for y in (row + tracks["above"]["tail1"] for row, tracks in zip(Y_PAIR, PAIR_TRACKS)):
             for x in (X_TAIL1, -X_TAIL1):
                 self.reach("tail1", y, x)
@@ -312,7 +317,7 @@ class Stage:
 
     def tia(self):
         nets = {"A": ("op", "sa", "tail2"), "B": ("on", "sb", "tail2")}
-        self.array(TIA_ROWS, Y_TIA, nets, TIA_TRACKS)
+        self.array("tia_unit", TIA_PITCH, TIA_ROWS, Y_TIA, nets, TIA_TRACKS)
         for y, tracks in zip(Y_TIA, TIA_TRACKS):
             self.reach("tail2", y + tracks["above"]["tail2"], X_TAIL2)
             via(self.top, V3, X_TAIL2, y + tracks["above"]["tail2"])

@@ -65,7 +65,7 @@ def make_pcells(sizes, work):
     """{name: cell} for every entry of sizes, plus the kit's fixed npn13G2 cell (Nx=1) as 'npn'.
 
     An entry is (kind, w, l[, fingers]) in um for MOS, rppd and cmim, and ("npn13G2", Nx) for the kit's
-    multi-emitter npn PCell, which we use where Nx is more than 1.
+    multi-emitter npn PCell (Nx=1 gives the same geometry as the fixed cell).
 
     The PCells come from the klayout module, which gdstk's interpreter does not have.
     """

@@ -22,10 +22,11 @@ SIZES = {
     "Qc": ("npn13G2", 2),
 }
 
-# Follower row, outward from the axis on one side: own leg, other leg, other, own, dummy.
-# Mirrored with p and n swapped, the row reads D p n n p n p p n D, common-centroid for both legs.
+# Follower row, outward from the axis on one side, then a dummy. The own and other units' places add up
+# alike (0 + 3 + 5 + 6 = 1 + 2 + 4 + 7), so mirrored with p and n swapped the row reads
+# D n p p n p n n p n p p n p n n p D, common-centroid for both legs.
 NPN_PITCH = 7.1
-NPN_ROW = ["own", "other", "other", "own", "dummy"]
+NPN_ROW = ["own", "other", "other", "own", "other", "own", "own", "other", "dummy"]
 
 # rows and tracks (y, um); ep and en lie between ib and pbias, which are drawn equally long, so that
 # both see the same neighbours
@@ -33,6 +34,7 @@ Y_IN = {"p": -4.4, "n": -5.2}
 Y_PIN_LOW = -6.6
 Y_COL = {"p": 4.6, "n": 5.4}
 Y_NMOS = 8.8
+Y_CAP = 7.5
 Y_IB = 20.6
 Y_E = {"p": 21.4, "n": 22.2}
 Y_PBIAS = 23.0
@@ -135,7 +137,7 @@ class Block:
         for index, role in enumerate(NPN_ROW):
             u = (index + 0.5) * NPN_PITCH
             self.npn(s, u, role, own if role == "own" else other)
-        self.rect(M1, s, 0, -3.13, 36.7, -2.63)
+        self.rect(M1, s, 0, -3.13, 63.25, -2.63)
 
         # bias pair and sink
         bias = self.mos("Mib", s, 1.5, Y_NMOS, tap="ptap")
@@ -188,17 +190,19 @@ class Block:
         self.riser(s, 30.4, Y_NMOS - 1.65, Y_CLAMP_VEE)
 
         # collector load and hold capacitor
-        lower, upper = self.resistor("Rc", s, 31.0, Y_NMOS + 0.2)
-        self.riser(s, 31.5, lower[1], Y_COL[own])
-        self.riser(s, 31.5, upper[1], Y_HV + 5.95, last=V1)
-        self.place("Cc", s * 46.5 - 9.0, -4.0)
-        self.rect(M5, s, 36.0, -4.6, 56.1, 14.6)
+        lower, upper = self.resistor("Rc", s, 34.0, Y_NMOS + 0.2)
+        self.riser(s, 34.5, lower[1], Y_COL[own])
+        self.riser(s, 34.5, upper[1], Y_HV + 5.95, last=V1)
+        self.place("Cc", s * 47.5 - 9.0, Y_CAP)
+        # The capacitor sits over the outer followers' emitter risers. Its plate reaches vee through a
+        # Metal5 strap down to the substrate strip, between two units.
+        self.rect(M5, s, 42.2, -3.28, 43.0, Y_CAP)
         for layer in (V1, V2, V3, V4):
-            self.via(layer, s, 36.5, -2.88)
-        self.rect(TM1, s, 35.0, Y_COL[own] - 0.82, 37.9, Y_COL[own] + 0.82)
-        top_via(self.top, s * 35.0, Y_COL[own])
-        self.via(V4, s, 35.0, Y_COL[own])
-        self.via(V3, s, 35.0, Y_COL[own])
+            self.via(layer, s, 42.6, -2.88)
+        self.rect(TM1, s, 39.18, Y_COL[own] - 0.82, 40.82, Y_CAP + 1.0)
+        top_via(self.top, s * 40.0, Y_COL[own])
+        self.via(V4, s, 40.0, Y_COL[own])
+        self.via(V3, s, 40.0, Y_COL[own])
 
         # hv source follower, its lsn bus joined to the lv follower's source
         self.mos("Ms", s, 4.0, Y_HV)
@@ -213,7 +217,7 @@ class Block:
         pin(self.top, M2, "in" + own, s * 0.7, Y_PIN_LOW - 0.2, s * 1.3, Y_PIN_LOW + 0.4)
 
         # tracks of this leg
-        for y, reach_own, reach_other in ((Y_IN[own], 23.25, 16.15), (Y_COL[own], 35.0, 19.35), (Y_E[own], 26.1, 17.75)):
+        for y, reach_own, reach_other in ((Y_IN[own], 44.55, 51.65), (Y_COL[own], 47.75, 54.85), (Y_E[own], 46.15, 53.25)):
             self.wire(M3, s, -reach_other, y, reach_own, y)
 
     def draw(self):
