@@ -15,12 +15,20 @@ check: test cosim model layout signoff
 test:
 	python3 -m pytest -q tests
 
-# Each configuration's output is kept in build/signoff-NAME.log; the last lines repeat every verdict and,
-# for a configuration that failed, its failing items that are not on the pending list and its last lines,
-# so that the end of a CI log says which one failed and why.
+# Each configuration's output is kept in build/signoff-NAME.log. burst_la, the longest, runs in the
+# background while the others run one after another, because its last runs and its planted faults leave
+# cores idle. The last lines repeat every verdict and, for a configuration that failed, its failing items
+# that are not on the pending list and its last lines, so that the end of a CI log says which one failed
+# and why.
+LONGEST := signoff/burst_la.toml
+
 signoff: cosim model layout
-	@status=0; failed=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	    signoff run $$config > build/signoff-$$name.log 2>&1; rc=$$?; cat build/signoff-$$name.log; \
+	@status=0; failed=""; \
+	signoff run $(LONGEST) > build/signoff-$$(basename $(LONGEST) .toml).log 2>&1 & longest=$$!; \
+	for config in $(filter-out $(LONGEST),$(CONFIGS)) $(LONGEST); do name=$$(basename $$config .toml); \
+	    if [ $$config = $(LONGEST) ]; then wait $$longest; rc=$$?; \
+	    else signoff run $$config > build/signoff-$$name.log 2>&1; rc=$$?; fi; \
+	    cat build/signoff-$$name.log; \
 	    if [ $$rc -ne 0 ]; then status=1; failed="$$failed $$name"; fi; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	echo "verdicts:"; for config in $(CONFIGS); do grep -h "^SIGNOFF" build/signoff-$$(basename $$config .toml).log | cut -c1-120; done; \

@@ -190,6 +190,10 @@ def main():
         parameters, limits = fit(folder, header, netlist, temp, vdd)
         print("model parameters at this corner")
         print("  " + parameters.model_card())
+        if "--fit" in sys.argv[1:]:
+            print(f"model_gain_db = {20 * np.log10(parameters.gain):.3f}")
+            print(cpu_time(started))
+            return 0
         pairs = {}
         for amplitude in AMPLITUDES:
             tag = f"{amplitude * 1e3:g}mv"

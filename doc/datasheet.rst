@@ -383,9 +383,9 @@ blocks are estimates in spice/burst_la.spice until the blocks are assembled into
      - 23,306
      - 61
    * - lvl_shift
-     - 112.2 x 54.9
-     - 6,160
-     - 31
+     - 127.4 x 54.9
+     - 6,994
+     - 39
    * - sub_net
      - 26.8 x 17.1
      - 458
@@ -393,7 +393,7 @@ blocks are estimates in spice/burst_la.spice until the blocks are assembled into
    * - ch_stage
      - 96.0 x 96.0
      - 9,216
-     - 41
+     - 53
    * - cml_drv
      - 182.6 x 34.6
      - 6,318
@@ -412,8 +412,8 @@ collector-drop unit at each end.
 .. image:: plots/lvl_shift_layout.png
    :alt: Layout of lvl_shift
 
-lvl_shift is mirrored about its centre, the p leg on the left. Its eight follower units sit
-D p n n p n p p n D, which is common-centroid for both legs, and the two lv PMOS followers sit side by
+lvl_shift is mirrored about its centre, the p leg on the left. Its sixteen follower units sit
+D n p p n p n n p n p p n p n n p D, which is common-centroid for both legs, and the two lv PMOS followers sit side by
 side in one orientation, each in its own well. lsp and lsn leave at the top edge, 9.2 um apart.
 
 .. image:: plots/sub_net_layout.png
@@ -426,8 +426,9 @@ same wire, and each input track lies next to the other input of its own output.
 .. image:: plots/ch_stage_layout.png
    :alt: Layout of ch_stage
 
-ch_stage is mirrored about its centre. The 6 + 6 input units sit in two rows of eight, checkerboard
-(D A B A B A B D over D B A B A B A D), and the 4 + 4 transimpedance units in two rows A B A B over
+ch_stage is mirrored about its centre. The 12 + 12 Nx=1 input units sit in two rows of fourteen,
+checkerboard (D A B A B A B A B A B A B D over D B A B A B A B A B A B A D), and the 4 + 4 Nx=2
+transimpedance units in two rows A B A B over
 B A B A. Each differential pair of nets runs on equal Metal3 tracks with mirrored risers, and each cascode
 collector reaches its 31 um bypass capacitor by a via stack.
 

@@ -556,18 +556,53 @@ Operating points lost on mismatch samples
    that starts at 0 V.
 
 The offset before trim outgrew the DAC's range
-   In the clean-clone CI run of 18e95af the offset before trim (offset_dc, 40 samples at tt) has a
+   In the clean-clone CI run of 18e95af the offset before trim (offset_dc, 40 samples at tt) had a
    3-sigma spread of -13.2 to +15.9 codes, against -12.3 to +12.5 in the second revision's run, and
-   trim's sample 5 at fast_hot needs more than the DAC's 16 codes: the search ends on code 0 and
-   leaves 3.36 mV (row trim_residual, at most 1 mV). The same sample ends on codes 1 and 5 at tt and
-   slow_cold, so it is a real tail of the spread, not a failed search. Both rows stand in
-   signoff/pending. The cause is not found yet. Every sample's mismatch draw changed with the drawn
-   netlists, so no sample can be compared with its earlier self, and a spread read from 40 samples is
-   itself uncertain by about 11%. sub_net's 930 ohm scaled the code's voltage down by 10% and the DAC's
-   unit up by 11% together. Four times the area in the devices of lvl_shift's new clamp (XMtp, XRtp,
-   XRbp) left the spread unchanged (14.613 against 14.616 codes, schematic lvl_shift, paired samples).
-   The next steps are a paired run of the first release's lvl_shift and trim_dac against these, and a
-   larger unit in the DAC only if dac_step keeps its 1.65 mV ceiling at slow_cold.
+   trim's sample 5 at fast_hot needed more than the DAC's 16 codes: the search ended on code 0 and
+   left 3.36 mV (row trim_residual, at most 1 mV). Four times the area in the devices of lvl_shift's
+   new clamp (XMtp, XRtp, XRbp) left the spread unchanged (14.613 against 14.616 codes, schematic
+   lvl_shift, paired samples).
+
+   The schematic alone misses too. With every block schematic the spread is -15.1 to +15.3 codes
+   (sigma 5.07), so the miss is the design's and not the layout's, and the second revision's run was
+   a kinder draw of 40 samples, which carry about 11% of uncertainty in sigma.
+
+   We split the spread on paired samples. Every device of one block got ``mm_ok=0`` in a copy of
+   the kit's mismatch libraries whose switched-off draws still take their random number, so every
+   other device keeps its own draw. On the first 20 samples at tt (sigma 3.36 codes) lvl_shift
+   carried 1.91 codes, atc_core 1.65, sub_net 0.42 and trim_dac 0.03, which leaves about 2.2 for
+   ch_stage, cml_drv and bias. The front end passes 0.41 of the input to lap/lan (a code moves
+   lap - lan by 0.61 mV and the input by 1.5 mV), so the limiter's own offset counts 2.4 times at
+   the input. In each of the large groups the npn13G2 units set the offset: lvl_shift's four
+   followers a leg, pk_det's four charging followers and ch_stage's six pair units a side. The kit
+   draws each instance's emitter area with a 10% sigma whatever its Nx, so only more instances help.
+
+   On the schematic, ch_stage's pair as twelve Nx=1 units a side (the same emitter area) gave a
+   sigma of 4.62 codes, and doubling all three groups gave 3.36 codes (3 sigma within 10.1). Drawn,
+   pk_det's eight chargers came out of the extraction as one npn13g2 with nx=8, which the kit
+   gives a single 10% draw, and the spread grew to sigma 4.90 codes (pk offset 3.65 mV sigma
+   against 2.1). We did not find what the extraction keys that on, because four units a detector,
+   drawn the same way, stay four devices. pk_det therefore keeps four chargers. lvl_shift now has
+   eight followers a leg (127.4 x 54.9 um) and ch_stage twelve Nx=1 pair units a side in the same
+   96 x 96 um, and both extract as separate units. offset_dc reads -8.7 to +9.1 codes (3 sigma, 40
+   samples at tt) and trim leaves at most 0.82 mV over its 30 samples (``signoff sim`` runs on the
+   extracted blocks of commit 57b1418). The transimpedance pair stays at Nx=2, because an Nx=1 unit
+   cools with a 10 ns time constant against 6 ns, and the first stage's Nx=1 units kept the quiet
+   burst error-free at tt (burst_duty, ch_stage schematic).
+
+Operating point with sixteen chargers on the schematic
+   With pk_det's eight chargers and lvl_shift's sixteen followers (schematic) atc_settle at tt found
+   no operating point. ngspice's first direct iteration from zero node voltages sent the npn13G2
+   self-heating to NaN, and gmin stepping, source stepping and the transient operating point all
+   failed after it. The option noopiter, which starts with gmin stepping, found the point, but it
+   lost offset_dc's sample 6, whose DC sweep needs the direct iteration to recover from a failed
+   point. We kept the default, and the configuration that we built converges in every run.
+
+The pair's input tracks are not balanced in ch_stage
+   Row 0's top track (cb) lies next to row 1's ip track, so ip carries 5.7 fF to cb while in carries
+   0.17 fF to ca, and ip has 25.6 fF against 23.0 fF on in. A vee shield between the rows raised
+   the ip-in coupling to 23.5 fF, so we left the order as it was. cb sits at the cascode's emitter,
+   a low impedance, and the coupling mostly loads ip. ch_peaking reads at most 0.10 dB at fast_hot.
 
 Figures that moved with the drawn blocks
    Between the clean-clone CI run of fea0143 (signal path schematic) and that of 18e95af (every block

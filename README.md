@@ -41,9 +41,9 @@ marked estimates in spice/burst_la.spice until the macro is assembled.
 | Block | Size (um) | Area (um2) | Matching |
 |---|---|---|---|
 | atc_core | 116.4 x 204.3 | 23,306 | hold units ABBA over BAAB with a dummy at each end; charging followers p n n p twice between their cascodes, with npn dummies; readouts split p n n p with shorted dummies; the two source mirrors interleaved |
-| lvl_shift | 112.2 x 54.9 | 6,160 | eight followers D p n n p n p p n D; the two legs mirrored about the centre; the lv PMOS followers side by side |
+| lvl_shift | 127.4 x 54.9 | 6,994 | sixteen followers D n p p n p n n p n p p n p n n p D; the two legs mirrored about the centre; the lv PMOS followers side by side |
 | sub_net | 26.8 x 17.1 | 458 | four 930 ohm rppd as w=1u halves, ABCD DCBA between dummies; input and output tracks of equal length |
-| ch_stage | 96.0 x 96.0 | 9,216 | 6 + 6 input units common-centroid over two rows with dummies; 4 + 4 transimpedance units interdigitated; the layout mirrored about its centre |
+| ch_stage | 96.0 x 96.0 | 9,216 | 12 + 12 Nx=1 input units checkerboard over two rows with dummies; 4 + 4 transimpedance units interdigitated; the layout mirrored about its centre |
 | cml_drv | 182.6 x 34.6 | 6,318 | each Nx=10 as two Nx=5 units, A B B A; loads side by side; the 8 mA tail in four quarters, two on each side of the pair |
 
 Each block has a configuration of kind analog (signoff/BLOCK.toml) in which signoff runs DRC, LVS and
