@@ -598,6 +598,16 @@ Operating point with sixteen chargers on the schematic
    lost offset_dc's sample 6, whose DC sweep needs the direct iteration to recover from a failed
    point. We kept the default, and the configuration that we built converges in every run.
 
+Planted faults broke each other's layout builds
+   The clean-clone run of 09f3c92 failed because sub_net_own_peak's build stopped in the kit's PCell
+   library: it writes each preprocessed module as via_stack_code_pre.py and similar into the temp dir
+   and deletes it after the import, and the faults ch_feedback_short, ch_feedback_short_model and
+   sub_net_own_peak rebuild their blocks at the same moment, so one build deleted another's file. The
+   project's CI run of b89be05 ended with exit code 2 in the same configuration, and this is the likely
+   cause, although its log did not name the item. layout/draw.py now gives each PCell build its own
+   TMPDIR, four builds side by side ran clean three times, and make signoff ends with the verdict of
+   every configuration and the failing items.
+
 The pair's input tracks are not balanced in ch_stage
    Row 0's top track (cb) lies next to row 1's ip track, so ip carries 5.7 fF to cb while in carries
    0.17 fF to ca, and ip has 25.6 fF against 23.0 fF on in. A vee shield between the rows raised

@@ -83,7 +83,11 @@ def make_pcells(sizes, work):
     (work / "pcells.json").write_text(json.dumps(request))
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     script = Path(__file__).with_name("pcells.py")
-    subprocess.run([python, str(script), str(work / "pcells.gds"), str(work / "pcells.json")], check=True)
+    # The kit's PCell library writes its preprocessed modules into the temp dir under fixed names and
+    # deletes them again, so two builds at once (the planted faults rebuild blocks side by side) break
+    # each other. Each build gets its own temp dir.
+    env = {**os.environ, "TMPDIR": str(work)}
+    subprocess.run([python, str(script), str(work / "pcells.gds"), str(work / "pcells.json")], check=True, env=env)
     cells = {cell.name[4:]: cell for cell in gdstk.read_gds(str(work / "pcells.gds")).cells if cell.name.startswith("dev_")}
     fixed = gdstk.read_gds(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
     cells["npn"] = next(cell for cell in fixed.cells if cell.name == "npn13G2")
