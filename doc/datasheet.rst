@@ -41,10 +41,11 @@ Subtraction
 
 Limiter
    Two Cherry-Hooper stages (3.35 mA each) and a CML driver (8 mA, 100 ohm rppd loads) give at least
-   51.9 dB from the input to the output at 625 MHz (la_ac, the CI run named under Performance), so a
+   51.8 dB from the input to the output at 625 MHz (la_ac, the CI run named under Performance), so a
    10 mVpp burst overdrives the output several times. Each stage's input pair is cascoded and built from
-   Nx=2 units, so that the heat that the first stage takes up while the guard holds it fully switched
-   after a loud burst has gone by the 16th bit of the next burst.
+   twelve Nx=1 units a side, for matching, and the transimpedance pairs from Nx=2 units, which cool
+   faster. The heat that the first stage takes up while the guard holds it fully switched after a loud
+   burst has gone by the 16th bit of the next burst.
    pol_sense reads the output's sign as a 1.2 V CMOS level for the trim.
 
 Reset
@@ -198,7 +199,7 @@ has not been rerun on the second revision.
 Performance
 -----------
 
-The table is from ``bash .ci/run`` in a clean clone of commit 18e95af (2026-12-21), which took 41 minutes
+The table is from ``bash .ci/run`` in a clean clone of commit 9162db5 (2026-12-21), which took 39 minutes
 (``make datasheet-plots`` writes it from that run). Every configuration ended SIGNOFF PASS except
 burst_la, which failed only on rows that signoff/pending lists. The ATC core, lvl_shift, sub_net,
 ch_stage and cml_drv are simulated from their extracted layouts and trim_dac, pol_sense and bias from
@@ -209,12 +210,10 @@ typical corner.
 
 .. include:: signoff_table.rst
 
-Every row is met except three (see Open items): settle_quiet, a project row, trim_residual at fast_hot
-sample 5, whose offset needs more than the DAC's 16 codes, and offset_range, whose 3-sigma spread reaches
-+15.9 codes. The trimmed bursts run through at every corner: at slow_cold the three samples end on codes
-17, 14 and 13 and at fast_hot on codes 18, 13 and 10, with no bit error and 49.1 to 53.4% from bit 16.
-The drawn core's own configuration meets row 4 on the extracted core and its extracted loads at every
-corner (4.2 to 5.9%).
+Every row is met except settle_quiet, a project row (see Open items). The trimmed bursts run through at
+every corner: at slow_cold the three samples end on codes 22, 14 and 12 and at fast_hot on codes 25, 13
+and 9, with no bit error and 48.2 to 53.3% from bit 16. The drawn core's own configuration meets row 4 on
+the extracted core and its extracted loads at every corner (4.3 to 5.8%).
 
 .. image:: plots/burst_duty_tt.png
    :alt: The quiet burst after the loud one at tt: input, lap - lan and output
@@ -492,18 +491,16 @@ silent (bench trim, 10 fixed-seed samples at each corner).
 .. image:: plots/trim_residual.png
    :alt: Offset after trim for each mismatch sample at each corner
 
-After the search the offset at the input is at most 0.75, 0.75 and 0.49 mV at tt, slow_cold and
-fast_hot over the ten samples of each, except sample 5 at fast_hot, whose offset is beyond the DAC's
-range: the search ends on code 0 and leaves 3.36 mV (bench trim, the CI run named above, row
-trim_residual, listed in signoff/pending).
+After the search the offset at the input is at most 0.82, 0.75 and 0.70 mV at tt, slow_cold and
+fast_hot over the ten samples of each (bench trim, the CI run named above, row trim_residual).
 
 Offset before trim
    Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, the CI run named above) the offset
-   that the trim must cancel has a mean of +1.38 codes and a sigma of 4.85 codes, which is +2.1 mV and
-   7.3 mV at the input at 1.5 mV a code. Its 3-sigma spread is -13.2 to +15.9 codes from code 10000,
-   which exceeds the 15 codes of row offset_range (listed in signoff/pending) and nearly reaches the DAC's 16
-   codes each way. The second revision read -12.3 to +12.5 codes; the cause of the wider spread is not
-   found yet (design notes, Signal path layout). The bench finds the offset as the differential
+   that the trim must cancel has a mean of +0.22 codes and a sigma of 2.96 codes, which is +0.3 mV and
+   4.4 mV at the input at 1.5 mV a code. Its 3-sigma spread is -8.7 to +9.1 codes from code 10000, inside
+   the 15 codes of row offset_range and the DAC's 16 codes each way. It was -13.2 to +15.9 codes before
+   lvl_shift's followers and ch_stage's input pair were split into twice as many npn13G2 instances
+   (design notes, Signal path layout). The bench finds the offset as the differential
    current at lap/lan that nulls the output, and counts it in codes by the null current of code 10001.
 
 .. image:: plots/offset_before_trim.png

@@ -588,7 +588,10 @@ The offset before trim outgrew the DAC's range
    samples at tt) and trim leaves at most 0.82 mV over its 30 samples (``signoff sim`` runs on the
    extracted blocks of commit 57b1418). The transimpedance pair stays at Nx=2, because an Nx=1 unit
    cools with a 10 ns time constant against 6 ns, and the first stage's Nx=1 units kept the quiet
-   burst error-free at tt (burst_duty, ch_stage schematic).
+   burst error-free at tt (burst_duty, ch_stage schematic). The twelve Nx=1 units and their longer
+   rows load ip and in more than the six Nx=2 units did (we did not split the two), and sub_net's pole
+   at slow_cold fell from 1.84 to 1.71 GHz, 0.3% above sub_bandwidth's 1.7 GHz (block configuration
+   sub_net in the clean-clone run of 09f3c92).
 
 Operating point with sixteen chargers on the schematic
    With pk_det's eight chargers and lvl_shift's sixteen followers (schematic) atc_settle at tt found

@@ -172,7 +172,8 @@ builds both pairs from Nx=2 units and shifts the transimpedance pair's bases dow
 Model). Both were checked only by the sign-off run and the benches named there. The crossed corners
 were rerun on the drawn signal path (design notes, Crossed corners). The drawing of lvl_shift, sub_net,
 ch_stage and cml_drv, with lvl_shift's new clamp, trim_dac's bleed and sub_net's 930 ohm, has not been
-through a review of this kind either.
+through a review of this kind either. Nor has the later split of ch_stage's input pair into twelve Nx=1
+units a side and of lvl_shift's followers into eight units a leg (design notes, Signal path layout).
 
 Review of the first release
 ---------------------------

@@ -54,14 +54,15 @@ SIGNOFF PASS. Areas are signoff's own figures.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| atc_core | row 4: threshold error 8 ns after burst start, 10 / 600 mVpp | at most 15% | 4.4 / 5.0% | 4.2 / 4.3% | 5.2 / 5.9% |
-| lvl_shift | -3 dB frequency from the input to lsp - lsn | at least 5 GHz | 7.20 | 7.12 | 7.15 |
-| sub_net | -3 dB frequency from lsp - lsn to lap - lan | at least 1.7 GHz | 2.06 | 1.84 | 2.30 |
-| ch_stage | peaking of each stage above its gain at 100 MHz | at most 1 dB | 0.00 | 0.00 | 0.08 |
-| cml_drv | 20-80% output rise / fall behind both stages | at most 130 ps | 21 / 20 | 20 / 20 | 24 / 24 |
+| atc_core | row 4: threshold error 8 ns after burst start, 10 / 600 mVpp | at most 15% | 4.5 / 4.9% | 4.4 / 4.3% | 5.2 / 5.8% |
+| lvl_shift | -3 dB frequency from the input to lsp - lsn | at least 5 GHz | 6.85 | 6.92 | 6.68 |
+| sub_net | -3 dB frequency from lsp - lsn to lap - lan | at least 1.7 GHz | 1.90 | 1.71 | 2.12 |
+| ch_stage | peaking of each stage above its gain at 100 MHz | at most 1 dB | 0.00 | 0.00 | 0.10 |
+| cml_drv | 20-80% output rise / fall behind both stages | at most 130 ps | 21 / 20 | 20 / 20 | 25 / 24 |
 
 sub_net's 1.7 GHz is the pole at which a lone pole gives the output's 130 ps edge. The plan's budget of
-2.5 GHz was already missed on the schematic (design notes, Signal path layout).
+2.5 GHz was already missed on the schematic, and ch_stage's twelve Nx=1 input units took the pole at
+slow_cold from 1.84 to 1.71 GHz, 0.3% above the row (design notes, Signal path layout).
 
 ![ATC core layout](doc/plots/atc_core_layout.png)
 ![lvl_shift layout](doc/plots/lvl_shift_layout.png)
@@ -79,10 +80,10 @@ shorted dummies left out); trim_dac, pol_sense and bias are hand-written SPICE w
 and so are the wires between blocks. The corners are tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C, wcs
 passives and HBT) and fast_hot (ff, 2.625 V, 85 C, bcs). What is not met is listed in signoff/pending.
 
-The run is `bash .ci/run` in a clean clone of commit 18e95af on 2026-12-21, with an empty HOME. It took
-41 minutes. The drawn core's configuration and the four block configurations ended SIGNOFF PASS, and
-burst_la failed only on rows that signoff/pending now lists (settle_quiet, trim_residual and
-offset_range), so with that list it ends SIGNOFF OPEN. Every planted fault was caught: the layout fault
+The run is `bash .ci/run` in a clean clone of commit 9162db5 on 2026-12-21, with an empty HOME. It took
+39 minutes. The drawn core's configuration and the four block configurations ended SIGNOFF PASS, and
+burst_la failed only on settle_quiet, which signoff/pending lists, so with that list it ends SIGNOFF
+OPEN. Every planted fault was caught: the layout fault
 by LVS, the sub_net fault by main_data_tt, the ch_stage fault by limiter_gain and by model_gain, and the
 sar_trim fault by the logic bench. Each cell gives the value nearest its limit over the run's amplitudes,
 supplies, periods and samples at that corner. doc/datasheet.rst has the table of every row, generated
@@ -91,42 +92,41 @@ from the same run.
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Main function: bit errors from bit 16 of 10 mVpp after 600 mVpp | 0 | 0 | 0 | 0 |
-| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 50.7% | 50.6% | 50.8% |
+| 1: duty cycle from bit 16, 10 mVpp after 600 mVpp | 45 to 55% | 50.6% | 50.5% | 50.6% |
 | 2: errors over 127-bit PRBS7, 10 and 600 mVpp | 0 | 0 | 0 | 0 |
 | 3: output swing | at least 400 mVppd | 528 | 517 | 528 |
-| 3: 20-80% rise / fall | at most 130 ps | 27 / 29 | 22 / 22 | 37 / 42 |
-| 4: threshold error 8 ns after burst start, extracted core | at most 15% | 5.0% | 4.3% | 5.9% |
-| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.75 | 0.75 | 3.36 (missed) |
+| 3: 20-80% rise / fall | at most 130 ps | 28 / 30 | 22 / 23 | 38 / 43 |
+| 4: threshold error 8 ns after burst start, extracted core | at most 15% | 4.9% | 4.4% | 5.8% |
+| 5: offset after trim, 10 mismatch samples | at most 1 mV | 0.82 | 0.75 | 0.70 |
 | 6: supply current at 2.5 V | at most 31 mA | 21.4 | | |
-| 7: model's settling time against the transistors' | within 25% | 16.8% | 12.3% | 19.4% |
+| 7: model's settling time against the transistors' | within 25% | 17.0% | 12.5% | 19.5% |
 | Threshold settling to 15%, 600 mVpp | at most 0.8 ns | 0.62 | 0.56 | 0.68 |
-| Threshold settling to 15%, 10 mVpp | at most 1.1 ns | 2.01 (missed) | 1.92 (missed) | 2.08 (missed) |
-| Hold overshoot, 600 mVpp | at most 6 mV | 0 | 0 | 0.03 |
+| Threshold settling to 15%, 10 mVpp | at most 1.1 ns | 2.01 (missed) | 1.92 (missed) | 2.09 (missed) |
+| Hold overshoot, 600 mVpp | at most 6 mV | 0 | 0 | 0 |
 | Charging followers' forward Vbc through the guard and reset | at most 0.4 V | 0.26 | 0.33 | 0.19 |
 | npn13G2 Vce at 2.625 V | at most 1.5 V | 1.32 | 1.40 | 1.26 |
-| sg13_lv pair voltage through the bursts at 2.625 V / through the trim codes | at most 1.2 V | 1.09 / 0.94 | 0.99 / 1.04 | 1.17 / 0.84 |
-| Cherry-Hooper peaking | at most 1 dB | 0.17 | 0.26 | 0.05 |
-| Trim DAC step at the input, 625 MHz sine null | 1.35 to 1.65 mV | 1.49 | 1.58 | 1.43 |
-| Offset before trim, 3 sigma of 40 samples at tt | within 15 codes | -13.2 to +15.9 (missed) | | |
-| Main function after the circuit's own trim (5, 3 and 3 samples) | 0 errors, 45 to 55% | 0, 48.6 to 52.6% | 0, 49.1 to 53.4% | 0, 49.8 to 51.0% |
+| sg13_lv pair voltage through the bursts at 2.625 V / through the trim codes | at most 1.2 V | 1.08 / 0.94 | 0.99 / 1.04 | 1.17 / 0.84 |
+| Cherry-Hooper peaking | at most 1 dB | 0.16 | 0.25 | 0.08 |
+| Trim DAC step at the input, 625 MHz sine null | 1.35 to 1.65 mV | 1.50 | 1.59 | 1.44 |
+| Offset before trim, 3 sigma of 40 samples at tt | within 15 codes | -8.7 to +9.1 | | |
+| Main function after the circuit's own trim (5, 3 and 3 samples) | 0 errors, 45 to 55% | 0, 48.4 to 51.5% | 0, 48.2 to 51.7% | 0, 48.9 to 53.3% |
 | Trim logic: violations, setup and hold slack (slow and fast Liberty, 5% derate) | 0, at least 0 | 0, 3.72 ns, 0.11 ns | | |
-| Stretch: row 1 at 5 mVpp | 45 to 55% | 50.9% | 50.7% | 50.9% |
-| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 348 | 317 | 372 |
+| Stretch: row 1 at 5 mVpp | 45 to 55% | 49.0% | 48.8% | 49.1% |
+| Stretch: input noise to 1 GHz, estimated from .noise | at most 500 uVrms | 349 | 318 | 372 |
 
-The project's own rows hold too: the chain gain at 625 MHz is 58.4, 66.0 and 51.9 dB (at least 46), and
-the model fits 59.3, 67.1 and 52.6 dB (row model_gain, at least 46); pol_sense settles in 1.11, 1.35 and
-1.04 ns (at most 2); the DAC's zero is 60, 33 and 70 uV at lap/lan (within 75); the least readout
-current is 0.42, 0.46 and 0.38 mA (at least 0.35); and an rppd gives 4kTR in .noise. Three rows are
+The project's own rows hold too: the chain gain at 625 MHz is 58.3, 66.0 and 51.8 dB (at least 46), and
+the model fits 59.3, 67.1 and 52.6 dB (row model_gain, at least 46); pol_sense settles in 1.12, 1.36 and
+1.05 ns (at most 2); the DAC's zero is 60, 33 and 70 uV at lap/lan (within 75); the least readout
+current is 0.43, 0.47 and 0.39 mA (at least 0.35); and an rppd gives 4kTR in .noise. One row is
 missed. The 10 mVpp settling row is missed by physics: with the charging followers kept out of
 saturation through the reset, a quiet burst's holds climb on the followers' own exponential law, and the
 design notes (Second revision) show that this row and the followers' junction row cannot both hold with
-this reset timing. The offset before trim now spreads to +15.9 codes at 3 sigma, and one of the thirty
-trimmed samples (fast_hot, sample 5) needs more than the DAC's 16 codes, so the search leaves 3.36 mV;
-the other 29 leave at most 0.75 mV. The cause of the wider spread is not found yet (design notes, Signal
-path layout).
+this reset timing. The offset before trim is back inside the DAC's range since lvl_shift's followers
+became eight units a leg and ch_stage's input pair twelve Nx=1 units a side, because the kit draws each
+npn13G2 instance's emitter area with a 10% sigma whatever its Nx (design notes, Signal path layout).
 
-Against the last run on schematic blocks (fea0143), the drawn signal path moved these figures toward their
-limits: the output edges at fast_hot from 34 / 38 to 37 / 42 ps (limit 130), the chain gain at fast_hot
+Between the last run on schematic blocks (fea0143) and the first on the drawn signal path (18e95af), these
+figures moved toward their limits: the output edges at fast_hot from 34 / 38 to 37 / 42 ps (limit 130), the chain gain at fast_hot
 from 52.2 to 51.9 dB (at least 46), the input noise at fast_hot from 386 to 372 uVrms (at most 500), the
 threshold error at 600 mVpp at fast_hot from 4.9 to 5.9% (at most 15), the least readout current from
 0.42 to 0.38 mA (at least 0.35), and row 7 at fast_hot from 19.1 to 19.4% (within 25). The peaking fell
@@ -174,13 +174,16 @@ list. signoff's DRC runs no antenna rules, and density rules only on cells marke
 
 ## Run times
 
-CI's budget is a clean-clone `bash .ci/run` within 45 minutes of wall time on 8 cores. A clean-clone run of
-b89be05 (the same circuit, with signoff/pending and documents only changed since) exited 0 in 38 minutes,
-with burst_la SIGNOFF OPEN and every other configuration SIGNOFF PASS. The run named under Results took
-41 minutes (244 CPU-minutes of user time, 225 CPU-minutes of simulation by `make cpu-time`,
-which also counts the planted faults' runs). The table gives each bench's runs in that run, in CPU
-seconds of one ngspice thread with the other runs sharing the 8 cores, beside a clean-clone run of
-789a831, the last circuit with only the ATC core drawn (163.8 CPU-minutes of simulation in all).
+CI's budget is a clean-clone `bash .ci/run` within 45 minutes of wall time on 8 cores. The run named under
+Results took 39 minutes and 273.5 CPU-minutes of simulation by `make cpu-time`, which also counts the
+planted faults' runs. burst_la's sign-off runs beside the other configurations, and model_gain reads the
+fit-only bench model_fit, so that its planted fault no longer waits for the model's settling runs. Before
+those two changes a clean-clone run of 57b1418, the same circuit, took 47 minutes and 255 CPU-minutes.
+The table gives each bench's runs in the clean-clone run of 18e95af, in CPU seconds of one ngspice
+thread with the other runs sharing the 8 cores, beside a clean-clone run of 789a831, the last circuit
+with only the ATC core drawn (163.8 CPU-minutes of simulation in all). In the run of 57b1418, with twice
+the npn13G2 units in lvl_shift and ch_stage's input pair, trimmed_burst took 60.8 CPU-minutes, burst_duty
+51.8, trim 42.4 and prbs 31.7.
 
 | Bench | Runs in CI | Longest run (CPU s) | All runs (CPU minutes) | All runs on 789a831 |
 |---|---|---|---|---|
