@@ -181,9 +181,12 @@ fit-only bench model_fit, so that its planted fault no longer waits for the mode
 those two changes a clean-clone run of 57b1418, the same circuit, took 47 minutes and 255 CPU-minutes.
 The table gives each bench's runs in the clean-clone run of 18e95af, in CPU seconds of one ngspice
 thread with the other runs sharing the 8 cores, beside a clean-clone run of 789a831, the last circuit
-with only the ATC core drawn (163.8 CPU-minutes of simulation in all). In the run of 57b1418, with twice
-the npn13G2 units in lvl_shift and ch_stage's input pair, trimmed_burst took 60.8 CPU-minutes, burst_duty
-51.8, trim 42.4 and prbs 31.7.
+with only the ATC core drawn (163.8 CPU-minutes of simulation in all). In the run named under Results, with
+twice the npn13G2 units in lvl_shift and ch_stage's input pair and burst_la beside the other
+configurations, the benches took these CPU-minutes (`make cpu-time` counts per bench folder): burst_duty
+59.3, trimmed_burst 51.6, prbs 45.8, trim 42.5, model 18.1, atc_settle in burst_la 13.3, dac_step 4.8,
+model_fit 3.8, logic_flow 3.6 and burst_la's planted faults 6.5. Runs that share the cores with more
+processes read higher, so these are not directly comparable with the table.
 
 | Bench | Runs in CI | Longest run (CPU s) | All runs (CPU minutes) | All runs on 789a831 |
 |---|---|---|---|---|
