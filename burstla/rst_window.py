@@ -268,6 +268,11 @@ def deck_body(text):
     return [line for line in text.splitlines()[1:] if not line.lower().startswith(".include ")]
 
 
+def included_files(text):
+    """File names of a deck's includes, in order; the folders differ between a bench and its copy."""
+    return [Path(line.split()[1]).name for line in text.splitlines() if line.lower().startswith(".include ")]
+
+
 def check_copies(folder=ROOT / "benches"):
     """The sweep's decks must equal the sign-off benches apart from the title and the includes."""
     for bench in ("burst_duty", "atc_settle"):
@@ -276,6 +281,9 @@ def check_copies(folder=ROOT / "benches"):
         if ours != theirs:
             line = next((one for one, other in zip(ours, theirs) if one != other), "its length")
             raise RuntimeError(f"{copy} no longer follows {main} (first at {line!r}); give it the bench's change")
+        ours, theirs = included_files(copy.read_text()), included_files(main.read_text())
+        if ours != theirs:
+            raise RuntimeError(f"{copy} includes {', '.join(ours)} where {main} includes {', '.join(theirs)}")
 
 
 def check_decks(runs, bench, stimulus):

@@ -53,8 +53,7 @@ Reset
    both followers in their current limit while rst is high (schematic core, ``make gate-study``). It
    is high for 5 ns in each guard and falls 0.8 ns before the next burst's first bit. Once rst falls the
    holds climb toward the dark level at their limit, so every nanosecond of dark between the end of rst
-   and the burst is climb that the holds waste. The window over which the rows still hold is given
-   under Burst timing.
+   and the burst is climb that the holds waste. Burst timing gives what happens when rst falls earlier.
 
 Pins
 ----
@@ -77,7 +76,7 @@ Pins
    * - rst
      - in
      - 2.5 V CMOS, active high
-     - clears both holds once per guard, 2.5 to 10 ns long, falling 0.8 to 3.2 ns before the first bit
+     - clears both holds once per guard, 5 ns long, falling 0.8 ns before the first bit
    * - ibias
      - in
      - 100 uA into the pin, pin at about 1.0 V
@@ -149,15 +148,26 @@ Burst timing
 ------------
 
 A burst starts with a 1010 preamble and follows a 25.6 ns guard in which the input is dark. rst is high
-for 5 ns in each guard and falls 0.8 ns before the burst's first bit. The threshold is within 15% of the
-swing 8 ns after the first bit, and the data are clean from the 16th bit.
+for 5 ns in each guard and falls 0.8 ns before the burst's first bit, and every row is judged at that
+timing. The threshold is then within 15% of the swing 8 ns after the first bit, and the data are clean
+from the 16th bit.
 
 Once rst falls, both holds climb toward the dark level on the followers' own current, so the time from the
 fall of rst to the first bit decides how far the threshold still has to travel when the burst starts.
+Every nanosecond of dark between rst and the burst is climb that a quiet burst must make up. On this
+circuit row 4 fails at tt when rst falls 3.2 ns before the first bit. The threshold of a 10 mVpp burst
+after a 600 mVpp burst is then 16.0% of the swing off 8 ns after the first bit (16.3% read from the held
+difference) and comes within 15% only after 8.7 ns, and a 600 mVpp burst takes 2.05 ns against the
+0.8 ns of project row settle_loud. Row 1 still holds there, with no bit error and 51.1 to 53.3% duty
+from bit 16. These figures come from the 3.2 ns setting of ``make rst-window`` run alone at tt (atc_settle and
+burst_duty, extracted ATC core and signal path, the circuit of commit 9b84ec5), outside CI. No other
+early fall of rst has been run on this circuit.
+
 ``make rst-window`` moves the fall from 0 to 4.8 ns before the first bit with rst high for 5 ns, and
-the length from 2.5 to 10 ns with the fall 0.8 ns before, at tt, slow_cold and fast_hot, on the first
-release's circuit (extracted ATC core, the other blocks schematic; doc/rst_window.csv).
-Each value below is the worst over the three corners, and no run gave a bit error.
+the length from 2.5 to 10 ns with the fall 0.8 ns before, at tt, slow_cold and fast_hot. The table below
+is from its run on the first release's ATC (extracted ATC core, the other blocks schematic;
+doc/rst_window.csv), and has not been rerun on the second revision, which fails at 3.2 ns where the
+first release passed. Each value is the worst over the three corners, and no run gave a bit error.
 
 .. list-table::
    :header-rows: 1
@@ -187,14 +197,12 @@ Each value below is the worst over the three corners, and no run gave a bit erro
      - 50.5 to 52.7%
      - 50.7 to 54.2%
 
-Rows 1 and 4 hold at every corner when rst falls 0 to 3.2 ns before the first bit, and row 4 fails
-at 4.8 ns. With the fall 0.8 ns before, they hold for every length tested: at 2.5 ns the 10 mVpp error at
-8 ns is at most 4.2% and the duty cycle 49.3 to 50.5%, and at 10 ns 2.4% and 49.3 to 50.3%. A late
-threshold sits low and lengthens the ones, so the duty cycle rises as row 4 loses its margin. When rst
-falls at the first bit, the n hold's charging followers reach a Vce of 1.53 V at slow_cold and 2.375 V,
-and that setting was not run at 2.625 V, where row npn_vce is judged. rst should therefore fall 0.8 to
-3.2 ns before the first bit and last 2.5 to 10 ns. This sweep was made on the first release's ATC and
-has not been rerun on the second revision.
+On the first release's ATC row 4 failed at 4.8 ns. With the fall 0.8 ns before, rows 1 and 4 held for
+every length tested: at 2.5 ns the 10 mVpp error at 8 ns was at most 4.2% and the duty cycle 49.3 to
+50.5%, and at 10 ns 2.4% and 49.3 to 50.3%. A late threshold sits low and lengthens the ones, so the duty
+cycle rises as row 4 loses its margin. When rst fell at the first bit, the n hold's charging followers
+reached a Vce of 1.53 V at slow_cold and 2.375 V, and that setting was not run at 2.625 V, where row
+npn_vce is judged.
 
 Performance
 -----------
@@ -449,7 +457,9 @@ npn13G2 self-heating in the limiting stages acts on a static offset and not on t
 .ac linearises, so the DAC is sized on the sine null.
 
 The search runs with the ATC active, so it cancels the offset of the threshold path as the part will
-use it. The tester procedure is:
+use it. The offset after trim holds at the supply and temperature at which the search ran, and a code
+found at 27 C leaves more than 1 mV at -40 or 85 C on some parts (mismatch samples trimmed at tt and then
+run at slow_cold and fast_hot, read with a 10 mVpp sine, runs outside CI). The tester procedure is:
 
 1. Power the part at its operating supply and temperature. Hold rst low, and short the two inputs
    together through the TIA's output impedance (50 ohm per side) at the dark level, so that both holds
@@ -492,7 +502,10 @@ silent (bench trim, 10 fixed-seed samples at each corner).
    :alt: Offset after trim for each mismatch sample at each corner
 
 After the search the offset at the input is at most 0.82, 0.75 and 0.70 mV at tt, slow_cold and
-fast_hot over the ten samples of each (bench trim, the CI run named above, row trim_residual).
+fast_hot over the ten samples of each (bench trim, the CI run named above, row trim_residual). It is
+read as the null of a 2 mV-peak 625 MHz sine about the dark level with rst low, which is the offset under
+the search's own conditions. A sine at a burst's level reads more, because the ATC's threshold error
+(row 4) adds to it.
 
 Offset before trim
    Over 40 fixed-seed mismatch samples at tt (bench offset_dc, DC runs, the CI run named above) the offset

@@ -304,3 +304,24 @@ lands.
      - serious
      - New checks go into block benches and recorded make targets.
      - Open.
+
+Review of the second revision's landing
+---------------------------------------
+
+The datasheet was read against the landed second revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The datasheet allowed rst 3.2 ns early, where row 4 fails (16.0% at tt), and omitted the trim
+       residual's reading and temperature.
+     - serious
+     - The datasheet gives rst's 0.8 ns timing and the trim's reading and temperature.
+     - Reading; ``make rst-window`` at 3.2 ns.

@@ -94,6 +94,34 @@ def test_copied_decks_must_follow_the_benches(tmp_path):
         rst_window.check_copies(tmp_path)
 
 
+def test_copied_decks_must_include_the_same_files(tmp_path):
+    (tmp_path / "rst_window").mkdir()
+    for bench in ("burst_duty", "atc_settle"):
+        (tmp_path / f"{bench}.sp").write_text(
+            f"{bench}\n.include stim/{bench}.inc\n.include probes/npn_vce.inc\n.include probes/lv_pairs.inc\n.end\n")
+        (tmp_path / "rst_window" / f"{bench}.sp").write_text(
+            f"{bench}, rst window sweep\n.include ../../build/rst_window/stim/{bench}.inc\n"
+            f".include ../probes/npn_vce.inc\n.include ../probes/lv_pairs.inc\n.end\n")
+    rst_window.check_copies(tmp_path)
+
+    # a probe file left out of the copy
+    copy = tmp_path / "rst_window" / "burst_duty.sp"
+    copy.write_text("burst_duty, rst window sweep\n.include ../../build/rst_window/stim/burst_duty.inc\n"
+                    ".include ../probes/npn_vce.inc\n.end\n")
+    with pytest.raises(RuntimeError, match="lv_pairs"):
+        rst_window.check_copies(tmp_path)
+
+    # the same files in another order
+    copy.write_text("burst_duty, rst window sweep\n.include ../../build/rst_window/stim/burst_duty.inc\n"
+                    ".include ../probes/lv_pairs.inc\n.include ../probes/npn_vce.inc\n.end\n")
+    with pytest.raises(RuntimeError):
+        rst_window.check_copies(tmp_path)
+
+
+def test_committed_copies_follow_the_benches():
+    rst_window.check_copies()
+
+
 def test_two_reset_sources_fail():
     with pytest.raises(RuntimeError):
         rst_window.reset_source("Breset stim_reset 0 V = 1\nBreset stim_reset 0 V = 0\n")

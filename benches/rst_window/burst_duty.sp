@@ -2,6 +2,7 @@ ovalo-burst burst_duty, rst window sweep: a loud burst, a guard with the swept r
 .include ../../spice/burst_la.spice
 .include ../../build/rst_window/stim/burst_duty.inc
 .include ../probes/npn_vce.inc
+.include ../probes/lv_pairs.inc
 .include ../fixture.inc
 
 .param vq=0.010
