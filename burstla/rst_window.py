@@ -20,6 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "benches" / "rst_window" / "rst_window.toml"
 LIMITS = ROOT / "signoff" / "burst_la.limits.toml"
 STIM = ROOT / "build" / "rst_window" / "stim"
+DECKS = ROOT / "build" / "rst_window" / "decks"
+BENCHES = ROOT / "benches"
+SWEPT = ("burst_duty", "atc_settle")
 GENERATOR = "python3 -m burstla.rst_window"
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -237,7 +240,7 @@ def inputs_key(paths, texts):
 
 def run_inputs():
     """The files that a run reads besides its stimulus."""
-    found = [CONFIG, LIMITS, *sorted((ROOT / "benches" / "rst_window").glob("*.sp")), ROOT / "benches" / "fixture.inc",
+    found = [CONFIG, LIMITS, *(BENCHES / f"{bench}.sp" for bench in SWEPT), BENCHES / "fixture.inc",
              *sorted((ROOT / "benches" / "probes").glob("*")), *sorted((ROOT / "spice").glob("*.spice")),
              ROOT / "build" / "pex" / "atc_core.spice"]
     found += [ROOT / "burstla" / f"{name}.py" for name in ("post", "settle", "measure", "wave", "stimuli")]
@@ -264,26 +267,23 @@ def reset_source(text):
     return found[0]
 
 
-def deck_body(text):
-    return [line for line in text.splitlines()[1:] if not line.lower().startswith(".include ")]
-
-
-def included_files(text):
-    """File names of a deck's includes, in order; the folders differ between a bench and its copy."""
-    return [Path(line.split()[1]).name for line in text.splitlines() if line.lower().startswith(".include ")]
-
-
-def check_copies(folder=ROOT / "benches"):
-    """The sweep's decks must equal the sign-off benches apart from the title and the includes."""
-    for bench in ("burst_duty", "atc_settle"):
-        main, copy = Path(folder) / f"{bench}.sp", Path(folder) / "rst_window" / f"{bench}.sp"
-        ours, theirs = deck_body(copy.read_text()), deck_body(main.read_text())
-        if ours != theirs:
-            line = next((one for one, other in zip(ours, theirs) if one != other), "its length")
-            raise RuntimeError(f"{copy} no longer follows {main} (first at {line!r}); give it the bench's change")
-        ours, theirs = included_files(copy.read_text()), included_files(main.read_text())
-        if ours != theirs:
-            raise RuntimeError(f"{copy} includes {', '.join(ours)} where {main} includes {', '.join(theirs)}")
+def sweep_deck(bench, benches=BENCHES, stim=STIM):
+    """The sign-off bench with its includes made absolute and its stimulus read from the sweep's folder."""
+    title, *body = (Path(benches) / f"{bench}.sp").read_text().split("\n")
+    stimulus = f"stim/{bench}.inc"
+    found = 0
+    for index, line in enumerate(body):
+        words = line.split()
+        if len(words) != 2 or words[0].lower() != ".include":
+            continue
+        if words[1] == stimulus:
+            path, found = Path(stim) / f"{bench}.inc", found + 1
+        else:
+            path = (Path(benches) / words[1]).resolve()
+        body[index] = f".include {path}"
+    if found != 1:
+        raise RuntimeError(f"{bench}.sp includes {stimulus} {found} times where once was expected")
+    return "\n".join([f"{title} (rst window sweep)", *body])
 
 
 def check_decks(runs, bench, stimulus):
@@ -348,19 +348,21 @@ def row_of(setting, corner, vdd, printed):
 
 def sweep(out, settings=SETTINGS, corners=CORNERS, jobs=PARALLEL):
     """Runs every setting, one after the other, because the decks include one stimulus folder; returns (rows, CPU s)."""
-    check_copies()
     supplies = corner_supplies()
     others = run_inputs()
+    DECKS.mkdir(parents=True, exist_ok=True)
+    for bench in SWEPT:
+        (DECKS / f"{bench}.sp").write_text(sweep_deck(bench))
     rows, cpu = [], 0.0
     for setting in settings:
         texts = {}
         STIM.mkdir(parents=True, exist_ok=True)
-        for bench in ("burst_duty", "atc_settle"):
+        for bench in SWEPT:
             texts[bench] = setting.sequence(bench).text()
             (STIM / f"{bench}.inc").write_text(texts[bench])
         printed = {}
         # burst_duty first, as it takes several times longer than atc_settle
-        cases = [(bench, corner) for bench in ("burst_duty", "atc_settle") for corner in corners]
+        cases = [(bench, corner) for bench in SWEPT for corner in corners]
         with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
             futures = {pool.submit(job, out, setting, bench, corner, supplies[corner], texts[bench],
                                    inputs_key(others, [texts[bench], bench, corner])): (bench, corner)

@@ -432,6 +432,13 @@ The trimmed burst's stopped sample runs through
    ``--schematic``) also ran through under gear, with codes 14 to 18, no bit error and 48.7 to 50.7% from
    bit 16. The trapezoidal repeat is gone from the bench.
 
+The rst window sweep ran a stale copy of burst_duty
+   The sweep kept its own copies of burst_duty and atc_settle, and its check compared every line but the
+   includes. burst_duty had gained the lv_pairs probes and its copy had not, so the post stopped on a
+   node that was not saved. The sweep now writes its decks from the sign-off benches, with the includes
+   made absolute and the stimulus taken from its own folder, and the 3.2 ns setting at tt gave the same
+   figures from the copy and from the written deck.
+
 ATC core layout
 ---------------
 

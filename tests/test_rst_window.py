@@ -77,49 +77,40 @@ def test_a_deck_with_another_reset_fails(tmp_path):
         rst_window.check_decks(tmp_path, "burst_duty", nominal)
 
 
-def test_copied_decks_must_follow_the_benches(tmp_path):
-    (tmp_path / "rst_window").mkdir()
-    for bench in ("burst_duty", "atc_settle"):
-        (tmp_path / f"{bench}.sp").write_text(f"{bench}\n.include stim/{bench}.inc\n.param vq=0.010\n.tran 5p 160.6n\n.end\n")
-        (tmp_path / "rst_window" / f"{bench}.sp").write_text(
-            f"{bench}, rst window sweep\n.include ../../build/rst_window/stim/{bench}.inc\n.param vq=0.010\n.tran 5p 160.6n\n.end\n")
-    rst_window.check_copies(tmp_path)
-    (tmp_path / "burst_duty.sp").write_text("burst_duty\n.include stim/burst_duty.inc\n.param vq=0.010\n.tran 5p 160.6n 0 20p\n.end\n")
+def test_sweep_deck_is_the_bench_with_absolute_includes(tmp_path):
+    (tmp_path / "burst_duty.sp").write_text("burst_duty title\n.include ../spice/burst_la.spice\n"
+                                            ".include stim/burst_duty.inc\n.include probes/lv_pairs.inc\n"
+                                            ".param vq=0.010\n.tran 5p 160.6n\n.end\n")
+    deck = rst_window.sweep_deck("burst_duty", tmp_path, tmp_path / "sweep")
+    assert deck.split("\n") == [
+        "burst_duty title (rst window sweep)",
+        f".include {(tmp_path / '../spice/burst_la.spice').resolve()}",
+        f".include {tmp_path / 'sweep' / 'burst_duty.inc'}",
+        f".include {tmp_path / 'probes' / 'lv_pairs.inc'}",
+        ".param vq=0.010", ".tran 5p 160.6n", ".end", ""]
+
+
+@pytest.mark.parametrize("includes", ["", ".include stim/burst_duty.inc\n.include stim/burst_duty.inc\n",
+                                      ".include stim/atc_settle.inc\n"])
+def test_sweep_deck_needs_its_stimulus_once(tmp_path, includes):
+    (tmp_path / "burst_duty.sp").write_text(f"burst_duty\n{includes}.tran 5p 160.6n\n.end\n")
     with pytest.raises(RuntimeError):
-        rst_window.check_copies(tmp_path)
-    (tmp_path / "burst_duty.sp").write_text("burst_duty\n.include stim/burst_duty.inc\n.param vq=0.010\n.tran 5p 160.6n\n.end\n")
-    rst_window.check_copies(tmp_path)
-    (tmp_path / "atc_settle.sp").write_text("atc_settle\n.include stim/atc_settle.inc\n.param vq=0.010\n.tran 5p 160.6n\n")
-    with pytest.raises(RuntimeError):
-        rst_window.check_copies(tmp_path)
+        rst_window.sweep_deck("burst_duty", tmp_path, tmp_path / "sweep")
 
 
-def test_copied_decks_must_include_the_same_files(tmp_path):
-    (tmp_path / "rst_window").mkdir()
-    for bench in ("burst_duty", "atc_settle"):
-        (tmp_path / f"{bench}.sp").write_text(
-            f"{bench}\n.include stim/{bench}.inc\n.include probes/npn_vce.inc\n.include probes/lv_pairs.inc\n.end\n")
-        (tmp_path / "rst_window" / f"{bench}.sp").write_text(
-            f"{bench}, rst window sweep\n.include ../../build/rst_window/stim/{bench}.inc\n"
-            f".include ../probes/npn_vce.inc\n.include ../probes/lv_pairs.inc\n.end\n")
-    rst_window.check_copies(tmp_path)
-
-    # a probe file left out of the copy
-    copy = tmp_path / "rst_window" / "burst_duty.sp"
-    copy.write_text("burst_duty, rst window sweep\n.include ../../build/rst_window/stim/burst_duty.inc\n"
-                    ".include ../probes/npn_vce.inc\n.end\n")
-    with pytest.raises(RuntimeError, match="lv_pairs"):
-        rst_window.check_copies(tmp_path)
-
-    # the same files in another order
-    copy.write_text("burst_duty, rst window sweep\n.include ../../build/rst_window/stim/burst_duty.inc\n"
-                    ".include ../probes/lv_pairs.inc\n.include ../probes/npn_vce.inc\n.end\n")
-    with pytest.raises(RuntimeError):
-        rst_window.check_copies(tmp_path)
+def test_a_missing_bench_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        rst_window.sweep_deck("burst_duty", tmp_path, tmp_path / "sweep")
 
 
-def test_committed_copies_follow_the_benches():
-    rst_window.check_copies()
+@pytest.mark.parametrize("bench", rst_window.SWEPT)
+def test_sweep_decks_of_the_committed_benches(bench):
+    deck = rst_window.sweep_deck(bench)
+    included = [Path(line.split()[1]) for line in deck.split("\n") if line.startswith(".include ")]
+    assert rst_window.STIM / f"{bench}.inc" in included
+    # every other include exists, the probes too, so a post that reads them finds their nodes saved
+    assert all(path.is_file() for path in included if path.parent != rst_window.STIM)
+    assert (rst_window.BENCHES / f"{bench}.sp").read_text().count(".include ") == len(included)
 
 
 def test_two_reset_sources_fail():
