@@ -458,8 +458,13 @@ npn13G2 self-heating in the limiting stages acts on a static offset and not on t
 
 The search runs with the ATC active, so it cancels the offset of the threshold path as the part will
 use it. The offset after trim holds at the supply and temperature at which the search ran, and a code
-found at 27 C leaves more than 1 mV at -40 or 85 C on some parts (mismatch samples trimmed at tt and then
-run at slow_cold and fast_hot, read with a 10 mVpp sine, runs outside CI). The tester procedure is:
+found at 27 C leaves more than 1 mV at -40 or 85 C on some parts. We held each of bench trim's ten tt
+samples at its own code and moved only the temperature (tt models, 2.5 V). Read by the same sine null,
+four samples then left more than 1 mV at -40 C and five at 85 C, at most 1.98 and 1.75 mV. At the
+slow_cold and fast_hot corners, which move the process and the supply as well, the same codes left at
+most 2.54 and 2.66 mV. These runs used the trim decks of the clean-clone CI run of commit 7158973
+(extracted ATC core and signal path) with the code pins driven, outside CI, and at 27 C they gave the
+bench's own figures within 0.02 mV. The tester procedure is:
 
 1. Power the part at its operating supply and temperature. Hold rst low, and short the two inputs
    together through the TIA's output impedance (50 ohm per side) at the dark level, so that both holds

@@ -432,6 +432,14 @@ The trimmed burst's stopped sample runs through
    ``--schematic``) also ran through under gear, with codes 14 to 18, no bit error and 48.7 to 50.7% from
    bit 16. The trapezoidal repeat is gone from the bench.
 
+rst falling 3.2 ns early fails row 4
+   The first release's sweep let rst fall up to 3.2 ns before the first bit, and the datasheet still said
+   so. On this revision the holds climb on the followers' own current after rst falls, so 2.4 ns more of
+   dark is climb that a quiet burst must make up, and the 3.2 ns setting of ``make rst-window`` fails
+   row 4 at tt (figures under Burst timing in the datasheet). The pins now give the benches' timing, rst
+   falling 0.8 ns before the first bit. An acquisition that does not depend on when rst falls is the
+   ATC's next revision.
+
 The rst window sweep ran a stale copy of burst_duty
    The sweep kept its own copies of burst_duty and atc_settle, and its check compared every line but the
    includes. burst_duty had gained the lv_pairs probes and its copy had not, so the post stopped on a

@@ -320,7 +320,7 @@ The datasheet was read against the landed second revision.
      - Fix
      - Covered by
    * - H1
-     - The datasheet allowed rst 3.2 ns early, where row 4 fails (16.0% at tt), and omitted the trim
+     - The datasheet allowed rst 3.2 ns early, where row 4 fails (16.0% at tt, extracted), and omitted the trim
        residual's reading and temperature.
      - serious
      - The datasheet gives rst's 0.8 ns timing and the trim's reading and temperature.
