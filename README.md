@@ -174,10 +174,16 @@ list. signoff's DRC runs no antenna rules, and density rules only on cells marke
 
 ## Run times
 
-CI's budget is a clean-clone `bash .ci/run` within 45 minutes of wall time on 8 cores. The run named under
-Results took 39 minutes and 273.5 CPU-minutes of simulation by `make cpu-time`, which also counts the
-planted faults' runs. burst_la's sign-off runs beside the other configurations, and model_gain reads the
-fit-only bench model_fit, so that its planted fault no longer waits for the model's settling runs. Before
+CI's budget is a clean-clone `bash .ci/run` within 45 minutes of wall time on 8 cores. The last
+clean-clone run, of commit 08b777c on 2026-12-21 with an empty HOME and the same circuit and benches as
+9162db5, took 17 minutes and 121.4 CPU-minutes of simulation by `make cpu-time`, which also counts the
+planted faults' runs. Its benches took these CPU-minutes: burst_duty 25.7, trimmed_burst 23.6, trim
+21.1, prbs 18.4, model 8.6, atc_settle in burst_la 5.6, logic_flow 2.0, dac_step 1.7, model_fit 1.6,
+pol_step 0.2, burst_la's planted faults 2.7 and the drawn core's configuration 9.9. Its figures are
+those of the run named under Results (the datasheet's row table and model parameters, regenerated from
+it, are unchanged). That run took 39 minutes and 273.5 CPU-minutes; why the same benches took less than
+half the CPU time here was not looked into. burst_la's sign-off runs beside the other configurations,
+and model_gain reads the fit-only bench model_fit, so that its planted fault no longer waits for the model's settling runs. Before
 those two changes a clean-clone run of 57b1418, the same circuit, took 47 minutes and 255 CPU-minutes.
 The table gives each bench's runs in the clean-clone run of 18e95af, in CPU seconds of one ngspice
 thread with the other runs sharing the 8 cores, beside a clean-clone run of 789a831, the last circuit
